@@ -1,0 +1,55 @@
+# ==============================================================================
+# Makefile  --  cdtwa netlists, simulation and tests
+# ==============================================================================
+
+LEAVES   := gain_cell bias_mirror base_line collector_line ptat_bias cascode_bias
+NETLISTS := $(LEAVES:%=build/%.spice)
+CONFIG   := signoff/cdtwa.toml
+CORNERS  := tt,ss_cold,ss_hot,ff_cold,ff_hot
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON   ?= python3
+
+.PHONY: all netlists sim test pytest signoff review-run rsil-study clean
+
+all: netlists
+
+# ------------------------------------------------------------------------------
+# xschem leaves to SPICE
+# ------------------------------------------------------------------------------
+# xschem wants a writable ~/.xschem, so it runs with its own HOME under build/.
+build/%.spice: hw/%.sch | build/home/.xschem
+	HOME=$(CURDIR)/build/home xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    --rcfile $(XSCHEMRC) -o $(CURDIR)/build -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* in $@" >&2; rm -f $@; exit 1; }
+
+build/home/.xschem:
+	mkdir -p $@
+
+netlists: $(NETLISTS)
+
+# ------------------------------------------------------------------------------
+# Main job: S-parameters and noise at typical
+# ------------------------------------------------------------------------------
+sim: netlists
+	signoff sim $(CONFIG) sp noise --corner tt
+	@cat build/signoff/cdtwa.sim.sp+noise/spec/table.md
+
+# ------------------------------------------------------------------------------
+# Tests: known answers of rf/, then the sign-off
+# ------------------------------------------------------------------------------
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+# ------------------------------------------------------------------------------
+# Recorded runs, longer than CI
+# ------------------------------------------------------------------------------
+review-run: netlists
+	signoff sim $(CONFIG) dcop sp --corner $(CORNERS) | tee build/review-run.log
+
+clean:
+	rm -rf build

@@ -1,0 +1,29 @@
+* cdtwa S-parameters, 0.1 to 100 GHz, 50 ohm ports
+* ==============================================================================
+* sp.spice  --  two-port S-parameters of the whole amplifier
+* ==============================================================================
+
+.include ../hw/cdtwa.spice
+.param vdd=2.5
+
+* supply through its lead
+vsup    sup   0     {vdd}
+llead   sup   lead  1n
+rlead   lead  vcc   0.2
+
+* amplifier, ports and external output DC block
+xdut    in    out   vcc  0  cdtwa
+v1      in    0     dc 0 ac 1 portnum 1 z0 50
+cblock  out   outx  10n
+v2      outx  0     dc 0 ac 0 portnum 2 z0 50
+
+.control
+op
+let idd_ma = -i(vsup)*1e3
+print idd_ma
+sp lin 1000 0.1e9 100e9
+let Rbase = 50
+wrs2p dut.s2p
+.endc
+
+.end

@@ -1,0 +1,27 @@
+* cdtwa start-up from a 10 us supply ramp
+* ==============================================================================
+* startup.spice  --  bias nets and supply current after power-up
+* ==============================================================================
+
+.include ../hw/cdtwa.spice
+.param vdd=2.5
+.options method=gear reltol=1e-4
+
+* 10 us supply ramp through its lead
+vsup    sup   0     pwl(0 0 10u {vdd})
+llead   sup   lead  1n
+rlead   lead  vcc   0.2
+
+* amplifier between its terminations
+xdut    in    out   vcc  0  cdtwa
+rsrc    in    0     50
+cblock  out   outx  10n
+rload   outx  0     50
+
+.control
+tran 20n 24u 0 50n
+let isupply = -i(vsup)
+wrdata startup.txt v(xdut.xrow.vb) v(xdut.vcas) v(xdut.xrow.xcell1.x) v(xdut.xrow.xcell2.x) v(xdut.xrow.xcell3.x) v(xdut.xrow.xcell4.x) v(xdut.c0) isupply
+.endc
+
+.end

@@ -1,0 +1,132 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {----------------------------------------------------------------
+bias_mirror.sch  Vce-matched reference mirror driving vb
+----------------------------------------------------------------} -640 -1000 0 0 0.4 0.4 {}
+C {iopin.sym} -600 -880 0 0 {name=p1 lab=iref}
+C {iopin.sym} -600 -840 0 0 {name=p2 lab=vb}
+C {iopin.sym} -600 -800 0 0 {name=p3 lab=vcas}
+C {iopin.sym} -600 -760 0 0 {name=p4 lab=vcc}
+C {iopin.sym} -600 -720 0 0 {name=p5 lab=gnd}
+T {reference} -340 -700 0 0 0.5 0.5 {}
+T {level replica} 620 -700 0 0 0.5 0.5 {}
+T {op-amp} 1580 -700 0 0 0.5 0.5 {}
+T {output} 3180 -700 0 0 0.5 0.5 {}
+C {sg13g2_pr/npn13G2.sym} -300 -600 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -280 -630 0 1 {name=l1 lab=iref}
+C {lab_pin.sym} -320 -600 0 0 {name=l2 lab=base}
+C {lab_pin.sym} -280 -570 0 1 {name=l3 lab=gnd}
+C {lab_pin.sym} -280 -600 0 1 {name=l4 lab=gnd}
+T {a quarter of a cell CE, same density} -360 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 20 -600 0 0 {name=R1 w=0.5u l=29.2u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 20 -630 0 1 {name=l5 lab=vb}
+C {lab_pin.sym} 20 -570 0 1 {name=l6 lab=feed1}
+T {R1 to R4: 4 x Rfeed, same Ib R drop} -40 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 20 -320 0 0 {name=R2 w=0.5u l=29.2u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 20 -350 0 1 {name=l7 lab=feed1}
+C {lab_pin.sym} 20 -290 0 1 {name=l8 lab=feed2}
+T {cell feed geometry} -40 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 20 -40 0 0 {name=R3 w=0.5u l=29.2u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 20 -70 0 1 {name=l9 lab=feed2}
+C {lab_pin.sym} 20 -10 0 1 {name=l10 lab=feed3}
+T {cell feed geometry} -40 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 20 240 0 0 {name=R4 w=0.5u l=29.2u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 20 210 0 1 {name=l11 lab=feed3}
+C {lab_pin.sym} 20 270 0 1 {name=l12 lab=base}
+T {cell feed geometry} -40 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -300 -320 0 0 {name=C1 model=cap_cmim w=89u l=89u m=1 spiceprefix=X}
+C {lab_pin.sym} -300 -350 0 1 {name=l13 lab=iref}
+C {lab_pin.sym} -300 -290 0 1 {name=l14 lab=base}
+T {12 pF: loop integrator, free of beta} -360 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 660 -600 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 680 -630 0 1 {name=l15 lab=vcas}
+C {lab_pin.sym} 640 -600 0 0 {name=l16 lab=vcas}
+C {lab_pin.sym} 680 -570 0 1 {name=l17 lab=level}
+C {lab_pin.sym} 680 -600 0 1 {name=l18 lab=gnd}
+T {replica CB Vbe, Vce = Vbe} 600 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 660 -320 0 0 {name=R5 w=0.5u l=46.4u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 660 -350 0 1 {name=l19 lab=level}
+C {lab_pin.sym} 660 -290 0 1 {name=l20 lab=gnd}
+T {24k: 50 uA replica current} 600 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 980 -320 0 0 {name=R6 w=0.5u l=2335u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 980 -350 0 1 {name=l21 lab=level}
+C {lab_pin.sym} 980 -290 0 1 {name=l22 lab=level_filtered}
+T {1.2M: level path slower than the loop} 920 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 980 -40 0 0 {name=C2 model=cap_cmim w=77.5u l=77.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 980 -70 0 1 {name=l23 lab=level_filtered}
+C {lab_pin.sym} 980 -10 0 1 {name=l24 lab=gnd}
+T {9 pF: with C3 presets 0.47 vcc} 920 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 -40 0 0 {name=C3 model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 -70 0 1 {name=l25 lab=level_filtered}
+C {lab_pin.sym} 1300 -10 0 1 {name=l26 lab=vcc}
+T {8 pF: ratio of C2 sets the preset} 1240 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1620 -600 0 0 {name=R7 w=0.5u l=619u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1620 -630 0 1 {name=l27 lab=vcc}
+C {lab_pin.sym} 1620 -570 0 1 {name=l28 lab=bias}
+T {318k: 5 uA bias} 1560 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1620 -320 0 0 {name=M1 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1640 -350 0 1 {name=l29 lab=bias}
+C {lab_pin.sym} 1600 -320 0 0 {name=l30 lab=bias}
+C {lab_pin.sym} 1640 -290 0 1 {name=l31 lab=gnd}
+C {lab_pin.sym} 1640 -320 0 1 {name=l32 lab=gnd}
+T {bias diode} 1560 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1940 -320 0 0 {name=M2 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1960 -350 0 1 {name=l33 lab=vcc}
+C {lab_pin.sym} 1920 -320 0 0 {name=l34 lab=level_filtered}
+C {lab_pin.sym} 1960 -290 0 1 {name=l35 lab=source1}
+C {lab_pin.sym} 1960 -320 0 1 {name=l36 lab=gnd}
+T {pair, weak inversion} 1880 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2260 -320 0 0 {name=M3 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2280 -350 0 1 {name=l37 lab=diode}
+C {lab_pin.sym} 2240 -320 0 0 {name=l38 lab=iref}
+C {lab_pin.sym} 2280 -290 0 1 {name=l39 lab=source2}
+C {lab_pin.sym} 2280 -320 0 1 {name=l40 lab=gnd}
+T {equal to M2} 2200 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1940 -40 0 0 {name=R8 w=0.5u l=15u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1940 -70 0 1 {name=l41 lab=source1}
+C {lab_pin.sym} 1940 -10 0 1 {name=l42 lab=tail}
+T {7.9k: sets the loop gain} 1880 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2260 -40 0 0 {name=R9 w=0.5u l=15u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2260 -70 0 1 {name=l43 lab=source2}
+C {lab_pin.sym} 2260 -10 0 1 {name=l44 lab=tail}
+T {equal to R8} 2200 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2260 240 0 0 {name=M4 l=4u w=17.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2280 210 0 1 {name=l45 lab=tail}
+C {lab_pin.sym} 2240 240 0 0 {name=l46 lab=bias}
+C {lab_pin.sym} 2280 270 0 1 {name=l47 lab=gnd}
+C {lab_pin.sym} 2280 240 0 1 {name=l48 lab=gnd}
+T {4.4 x M1: 22 uA tail} 2200 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2580 -600 0 0 {name=R10 w=0.5u l=12.4u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2580 -630 0 1 {name=l49 lab=vcc}
+C {lab_pin.sym} 2580 -570 0 1 {name=l50 lab=diode_source}
+T {6.5k: widens the mirror range for ss_hot} 2520 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2580 -320 0 0 {name=M5 l=0.5u w=100u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2600 -350 0 1 {name=l51 lab=diode_source}
+C {lab_pin.sym} 2560 -320 0 0 {name=l52 lab=diode}
+C {lab_pin.sym} 2600 -290 0 1 {name=l53 lab=diode}
+C {lab_pin.sym} 2600 -320 0 1 {name=l54 lab=vcc}
+T {M6 / 4, weak inversion} 2520 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2900 -320 0 0 {name=R11 w=0.5u l=1.7u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2900 -350 0 1 {name=l55 lab=diode}
+C {lab_pin.sym} 2900 -290 0 1 {name=l56 lab=amp_out}
+T {1k: loop probe point} 2840 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3220 -320 0 0 {name=M6 l=0.5u w=400u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3240 -350 0 1 {name=l57 lab=vcc}
+C {lab_pin.sym} 3200 -320 0 0 {name=l58 lab=amp_out}
+C {lab_pin.sym} 3240 -290 0 1 {name=l59 lab=vb}
+C {lab_pin.sym} 3240 -320 0 1 {name=l60 lab=vcc}
+T {wide: 170 uA at 0.2 V Vsd (ss_hot)} 3160 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3220 -40 0 0 {name=M7 l=4u w=15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3240 -70 0 1 {name=l61 lab=vb}
+C {lab_pin.sym} 3200 -40 0 0 {name=l62 lab=bias}
+C {lab_pin.sym} 3240 -10 0 1 {name=l63 lab=gnd}
+C {lab_pin.sym} 3240 -40 0 1 {name=l64 lab=gnd}
+T {bleed, 3.75 x M1: 19 uA} 3160 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3540 -40 0 0 {name=C4 model=cap_cmim w=44.7u l=44.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 3540 -70 0 1 {name=l65 lab=vb}
+C {lab_pin.sym} 3540 -10 0 1 {name=l66 lab=gnd}
+T {3 pF: vb decoupling, below loop pole} 3480 10 0 0 0.2 0.2 {}

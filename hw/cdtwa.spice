@@ -1,0 +1,31 @@
+* ==============================================================================
+* cdtwa.spice  --  capacitive-division traveling-wave amplifier, top level
+* ==============================================================================
+
+.subckt cdtwa in out vcc gnd
+
+* lines and cells
+xbase   in b1 b2 b3 b4 gnd                  base_line
+xrow    b1 b2 b3 b4 c1 c2 c3 c4 iref vcas vcc gnd  gain_row
+xcol    c1 c2 c3 c4 out c0 vcc gnd          collector_line
+
+* bias
+xptat   vcc gnd iref icas                   ptat_bias
+xcas    vcc gnd icas vcas c0                cascode_bias
+
+* wire-load estimates
+* Each tap joins a line spiral to its cell over about 20 um of TopMetal2-over-Metal5
+* stack; at roughly 0.25 fF/um with fringe that is 5 fF a tap.
+cwb1    b1 gnd 5f
+cwb2    b2 gnd 5f
+cwb3    b3 gnd 5f
+cwb4    b4 gnd 5f
+cwc1    c1 gnd 5f
+cwc2    c2 gnd 5f
+cwc3    c3 gnd 5f
+cwc4    c4 gnd 5f
+* vcas and iref run about 300 um along the row on Metal3 (about 0.1 fF/um).
+cwvcas  vcas gnd 30f
+cwiref  iref gnd 30f
+
+.ends cdtwa
