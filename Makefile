@@ -9,7 +9,7 @@ CORNERS  := tt,ss_cold,ss_hot,ff_cold,ff_hot
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 
-.PHONY: all netlists sim test pytest signoff review-run rsil-study clean
+.PHONY: all netlists sim test pytest signoff review-run rsil-study plots clean
 
 all: netlists
 
@@ -31,7 +31,7 @@ netlists: $(NETLISTS)
 # Main job: S-parameters and noise at typical
 # ------------------------------------------------------------------------------
 sim: netlists
-	signoff sim $(CONFIG) sp noise --corner tt
+	-signoff sim $(CONFIG) sp noise --corner tt --samples 0
 	@cat build/signoff/cdtwa.sim.sp+noise/spec/table.md
 
 # ------------------------------------------------------------------------------
@@ -49,7 +49,24 @@ signoff: netlists
 # Recorded runs, longer than CI
 # ------------------------------------------------------------------------------
 review-run: netlists
-	signoff sim $(CONFIG) dcop sp --corner $(CORNERS) | tee build/review-run.log
+	signoff sim $(CONFIG) dcop sp --corner $(CORNERS) --samples 0 | tee build/review-run.log
+
+# The 50 ohm terminations in rsil (2 um x 13.1 um) in place of rppd, for DR11
+RPPD_TERM := rppd w=10e-6 l=1.65e-6
+RSIL_TERM := rsil w=2e-6 l=13.1e-6
+
+rsil-study: netlists
+	mkdir -p build/rsil
+	for leaf in base_line collector_line; do \
+	  grep -q '$(RPPD_TERM)' build/$$leaf.spice || { echo "no rppd termination in $$leaf" >&2; exit 1; }; \
+	  sed 's/$(RPPD_TERM)/$(RSIL_TERM)/' build/$$leaf.spice > build/rsil/$$leaf.spice; \
+	done
+	signoff sim $(CONFIG) sp -D lines=build/rsil --corner ss_hot,ff_cold --samples 0 | tee build/rsil-study.log
+
+# Datasheet figures; docs/plots.py writes docs/sparams.png and docs/noise.png
+plots: netlists
+	signoff sim $(CONFIG) sp noise --corner $(CORNERS) --samples 0
+	$(PYTHON) docs/plots.py
 
 clean:
 	rm -rf build

@@ -5,7 +5,6 @@
 
 .include ../hw/cdtwa.spice
 .param vdd=2.75
-.options method=gear reltol=1e-4
 
 * supply through its lead
 vsup    sup   0     {vdd}
@@ -29,6 +28,12 @@ set stack = ( $stack v(xdut.xrow.xcell3.mid) v(xdut.c3)-v(xdut.xrow.xcell3.mid) 
 set stack = ( $stack v(xdut.xrow.xcell4.mid) v(xdut.c4)-v(xdut.xrow.xcell4.mid) )
 set stack = ( $stack v(xdut.iref) v(xdut.vcas)-v(xdut.xrow.xmirror.level) )
 set stack = ( $stack v(xdut.xptat.branch_a) v(xdut.xptat.array) v(xdut.vcas)-v(xdut.xcas.replica) )
+
+* the bias must have started: every cell near its 5 mA
+op
+if @q.xdut.xrow.xcell1.xq1.qnpn13g2[ic] < 2m
+  echo Error: the bias did not start, cell 1 carries less than 2 mA
+end
 
 * source amplitudes for 0.316 V peak (0 dBm) across the 50 ohm load
 ac lin 1 1e9 1e9

@@ -192,6 +192,8 @@ def measure(freq, s):
         ("mu_0g1", value_at(freq, mu, STABILITY_BAND[0], "mu_0g1")),
         ("mu_100g", value_at(freq, mu, STABILITY_BAND[1], "mu_100g")),
         ("s21_flat_db", float(np.ptp(in_band(freq, s21_db, FLATNESS_BAND, "s21_flat_db")[1]))),
+        ("s21_band_min_db", float(np.min(in_band(freq, s21_db, FLATNESS_BAND, "s21_band_min_db")[1]))),
+        ("s21_band_max_db", float(np.max(in_band(freq, s21_db, FLATNESS_BAND, "s21_band_max_db")[1]))),
         ("gd_mean_ps", delay_mean * 1e12),
         ("gd_dev_ps", delay_deviation * 1e12),
     ]

@@ -34,6 +34,16 @@ def test_flat_gain_both_signs(tmp_path, s21, expected):
     assert "lower bound" in process.stdout
 
 
+def test_passband_extremes(tmp_path):
+    # a 2 dB ripple inside 1 to 35 GHz, and larger values outside that band
+    s21_db = 10 + np.where((FREQ >= 1e9) & (FREQ <= 35e9), np.sin(2 * np.pi * FREQ / 20e9), 5.0)
+    s21_db[FREQ < 1e9] = 3.0
+    process = sp(write_s2p(tmp_path / "ripple.s2p", FREQ, ZERO, 10 ** (s21_db / 20), 0.01, ZERO))
+    assert figure(process, "s21_band_min_db") == pytest.approx(9.0, abs=0.01)
+    assert figure(process, "s21_band_max_db") == pytest.approx(11.0, abs=0.01)
+    assert figure(process, "s21_flat_db") == pytest.approx(2.0, abs=0.02)
+
+
 def test_single_pole_bandwidth(tmp_path):
     pole = 40e9
     s21 = 0.5 / (1 + 1j * FREQ / pole)
@@ -140,7 +150,7 @@ def test_ngspice_resistor_network(tmp_path):
     assert figure(process, "mu_min") == pytest.approx(0.918367 / 0.551020, abs=1e-4)
     assert [name for name, _ in figures(process)] == [
         "s21_1g_db", "bw3db_ghz", "s11_max_db", "s22_max_db", "mu_min", "mu_0g1", "mu_100g",
-        "s21_flat_db", "gd_mean_ps", "gd_dev_ps"]
+        "s21_flat_db", "s21_band_min_db", "s21_band_max_db", "gd_mean_ps", "gd_dev_ps"]
 
 
 def test_plot(tmp_path):
