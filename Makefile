@@ -9,9 +9,16 @@ CORNERS  := tt,ss_cold,ss_hot,ff_cold,ff_hot
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 
-.PHONY: all netlists sim test pytest signoff review-run rsil-study plots clean
+.PHONY: all setup netlists sim test pytest signoff review-run rsil-study plots clean
 
 all: netlists
+
+# ------------------------------------------------------------------------------
+# Python packages of rf/ and the plots
+# ------------------------------------------------------------------------------
+setup:
+	PIP_DISABLE_PIP_VERSION_CHECK=1 PIP_ROOT_USER_ACTION=ignore PIP_NO_CACHE_DIR=1 \
+	    $(PYTHON) -m pip install --quiet numpy scikit-rf pytest matplotlib
 
 # ------------------------------------------------------------------------------
 # xschem leaves to SPICE
