@@ -9,7 +9,7 @@ CORNERS  := tt,ss_cold,ss_hot,ff_cold,ff_hot
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 
-.PHONY: all setup netlists sim test pytest signoff review-run rsil-study plots clean
+.PHONY: all setup netlists sim test pytest signoff review-run rsil-study crossings plots clean
 
 all: netlists
 
@@ -69,6 +69,16 @@ rsil-study: netlists
 	  sed 's/$(RPPD_TERM)/$(RSIL_TERM)/' build/$$leaf.spice > build/rsil/$$leaf.spice; \
 	done
 	signoff sim $(CONFIG) sp -D lines=build/rsil --corner ss_hot,ff_cold --samples 0 | tee build/rsil-study.log
+
+# The specification's crossings: slow and cold at high supply, fast and hot at low
+# supply, and the passives against the transistors
+CROSSINGS := x_ff_hot_lowv,x_ss_cold_highv
+CROSSINGS := $(CROSSINGS),x_hbt_slow_passives_fast_hot,x_hbt_slow_passives_fast_cold
+CROSSINGS := $(CROSSINGS),x_hbt_fast_passives_slow_cold,x_hbt_fast_passives_slow_hot
+
+crossings: netlists
+	signoff sim studies/crossings.toml sp noise dcop function startup loop swing --corner $(CROSSINGS) \
+	    --samples 0 | tee build/crossings.log
 
 # Datasheet figures; docs/plots.py writes docs/sparams.png and docs/noise.png
 plots: netlists

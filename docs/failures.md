@@ -31,3 +31,33 @@ expression gave no noise at all and is not used.
 **2.2 Loop phase on positive feedback.** A loop with its sign flipped first read a phase margin of +225°, since its
 low-frequency phase sat just under +180°. rf.loop now places the low-frequency phase in [-270°, 90°), so a
 positive-feedback loop reads a margin of 0 or less.
+
+## 3. Bias
+
+**3.1 A Miller capacitor on the mirror's op-amp made an inner positive loop.** It closed through the reference
+npn13G2 and oscillated at ss_hot. The mirror has no Miller capacitor now; C1 from iref to the reference's base turns
+the reference into an integrator whose speed does not depend on β.
+
+**3.2 A resistor from iref to the level replica latched at the cold corners.** The reference saturated and pulled
+the op-amp input below its tail headroom. That DC path is gone.
+
+**3.3 The level path flipped the mirror loop's sign above about 100 kHz.** vb → cells → c0 → vcas → replica is a
+positive path with a gain up to 1.4. The replica's target is filtered by 1.2 MΩ and a split 9 pF / 8 pF, which also
+presets it to 0.47·vcc during the supply ramp.
+
+**3.4 A high-gain op-amp with lag compensation wound up.** vb overshot to 2.1 V and settled in 14 to 18 µs. A fast
+degenerated op-amp into a diode that the output PMOS mirrors settles within the ramp.
+
+**3.5 Tail bias from vcas coupled the c0 path into the op-amp.** The mirror loop's phase margin fell to 23° to 48°
+at ff_cold. The tail now comes from vcc.
+
+**3.6 The start-up pull-up drew 1.35 µA at ff_cold.** Its length went from 20 µm to 40 µm; it draws 0.2 to 0.67 µA
+once the core runs.
+
+**3.7 The mirror ratio is 4.8 % high at ff_cold (open).** The single-stage op-amp's input error follows the current
+that vb sources (35 µA at ff_cold to 168 µA at ss_hot), so at ff_cold the reference sits at 1.06 V against the CE's
+1.31 V; the kit's thermal resistance, which scales as Nx^-0.9, adds about 1.8 % even at equal Vce. The cells then run
+4.8 % above 4·iref at ff_cold (within 0.4 % at the other corners). Integral action on the reference's Vce, a cascode
+on the reference and a higher op-amp gain with a larger C1 were each tried: each held the ratio within 1 % but broke
+start-up (12 to 19 µs), the operating point at ff_cold, or the 1.5 V Vce row. The error stands, and S21 at 1 GHz has
+0.03 dB of margin at ff_cold.

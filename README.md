@@ -1,0 +1,75 @@
+# cdtwa
+
+cdtwa is a 50 Ω broadband gain block for the receive path of a 100 Gb/s-class optical receiver, placed after the
+TIA. It is a capacitive-division traveling-wave amplifier in IHP SG13G2: four npn13G2 cascode cells between a base
+line and a collector line of lumped spirals, each cell's input divided by a series cap_cmim so that its loading on
+the base line falls by M ≈ 0.54. It runs from 2.25 to 2.75 V and -40 to 125 °C, aims at 9 to 12 dB of flat gain to
+at least 35 GHz, and biases itself from a PTAT reference that holds gm·Z0 over temperature.
+
+```
+ in ──Lb/2── b1 ──Lb── b2 ──Lb── b3 ──Lb── b4 ──Lb/2── Rt ── gnd                  base_line
+             │         │         │         │
+       ┌─────┴─────────┴─────────┴─────────┴─────┐  vb  ┌─────────────┐ iref ┌───────────┐
+       │ gain_row: 4 × gain_cell                 │◄─────│ bias_mirror │◄─────│ ptat_bias │
+       │ (Cdiv, Cpad, rppd feed, CE + CB npn13G2)│      └─────────────┘      └─────┬─────┘
+       │                                         │◄──── vcas ── cascode_bias ◄─icas─┘
+       └─────┬─────────┬─────────┬─────────┬─────┘                 ▲ senses c0 (RC)
+             c1        c2        c3        c4
+ gnd ─Cb─Rb─ c0 ──Lc/2── c1 ──Lc── c2 ──Lc── c3 ──Lc── c4 ──Lc/2── out ── external DC block
+             └── Liso ── Lch ── Rdc ── vcc (damped decoupling to gnd)               collector_line
+```
+
+## Results
+
+The table gives the worst value of each row over the five corners (tt; ss and ff at both temperature ends and their
+supply end), from `signoff run signoff/cdtwa.toml` on the schematic with wire-load estimates. No layout is
+extracted yet, and the model rows have no bench yet.
+
+| row | limit | worst | at | status |
+|---|---|---|---|---|
+| S21 at 1 GHz | 9 to 12 dB | 9.38 / 11.97 dB | ss_hot / ff_cold | met |
+| 3 dB bandwidth | ≥ 35 GHz | 98.3 GHz | ss_hot | met |
+| largest S11, 1-30 GHz | ≤ −7 dB | −20.2 dB | ss_hot | met |
+| largest S22, 1-30 GHz | ≤ −7 dB | −15.4 dB | ff_cold | met |
+| noise figure at 20 GHz (.noise) | ≤ 9 dB | 7.34 dB | ss_hot | met |
+| least μ, 0.1-100 GHz | ≥ 1.05 | 2.35 | ss_hot | met |
+| largest npn13G2 Vce, 0 dBm out, 2.75 V | ≤ 1.5 V | 1.41 V | ss, 125 °C | met |
+| supply power | ≤ 80 mW | 53.9 mW | tt | met |
+| transient gain, -20 dBm at 10 GHz after power-up | ≥ 9 dB | 9.83 dB | ss_hot | met |
+| start-up settling from a 10 µs ramp | ≤ 15 µs | 11.6 µs | ss_hot | met |
+| bias loop phase margin | ≥ 45° | 73.4° | ff_cold | met |
+| S21 at 1 GHz, 10 mismatch samples | 9 to 12 dB | 10.27 / 11.48 dB | tt | met |
+| flatness, 1-35 GHz (own row) | ≤ 3 dB | 2.13 dB | ss_hot | met |
+| least / largest S21, 1-35 GHz (own rows) | 9 to 12 dB | 8.33 / 13.23 dB | ss_hot / ff_cold | missed |
+| model against transistors at 20 GHz | ≤ 0.7 dB | | | not built |
+
+What is not met or not built yet is listed in signoff/pending, which CI prints. The datasheet is docs/datasheet.md;
+the review table is docs/review.md; design failures and their fixes are in docs/failures.md.
+
+## Set-up and tests
+
+The project needs ngspice, xschem, GNU make, Python 3 with pip, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and
+the sign-off command `signoff`, which runs the benches at every corner and judges each row. Only the last line of
+`signoff run`, SIGNOFF PASS, is signed off; SIGNOFF OPEN means every failure is on the pending list.
+
+Set up, then run the main job (S-parameters and noise at the typical corner, with the results table):
+
+    make setup sim
+
+Run the tests (known answers of the RF measurement code, then the whole sign-off):
+
+    make test
+
+## Layout of the project
+
+| folder | contents |
+|---|---|
+| hw/ | leaves in xschem (gain_cell, bias_mirror, base_line, collector_line, ptat_bias, cascode_bias), gain_row and the top cdtwa in SPICE, the spiral model |
+| bench/ | ngspice decks: sp, noise, swing, power, function, startup, dcop, and the loop fixture |
+| rf/ | S-parameter, noise-figure, settling and loop-gain measurements (numpy, scikit-rf) |
+| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | known-answer tests; cases/ holds their inputs, faults/ the planted faults |
+| doc/, docs/ | design review, datasheet, review table, failure notes, plots |
+
+Other make targets: `review-run` (operating point and S-parameters at the five corners), `rsil-study` (the lines
+with rsil terminations at ss_hot and ff_cold), `plots` (docs/sparams.png and docs/noise.png).
