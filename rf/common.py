@@ -39,14 +39,18 @@ def run(program, main):
         sys.exit(1)
 
 
-def read_table(path):
-    """The numbers of an ngspice wrdata file, one row a line, all finite."""
+def read_text(path):
+    """A file's text, or a MeasurementError that names it."""
     try:
         with open(path) as stream:
-            text = stream.read()
+            return stream.read()
     except OSError as error:
         raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
 
+
+def read_table(path):
+    """The numbers of an ngspice wrdata file, one row a line, all finite."""
+    text = read_text(path)
     rows = []
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip():

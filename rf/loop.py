@@ -9,7 +9,7 @@ import subprocess
 
 import numpy as np
 
-from rf.common import MeasurementError, check_increasing, read_table, report, run
+from rf.common import MeasurementError, check_increasing, read_table, read_text, report, run
 
 MOS_MODEL = re.compile(r"sg13_(hv|lv)_(n|p)mos", re.IGNORECASE)
 PROBE = re.compile(r"([A-Za-z][A-Za-z0-9_]*)=([^:\s]+):([^:\s]+)")
@@ -44,14 +44,8 @@ def flatten(path, depth=0):
     """The lines of a netlist with its .include files written in place, .end lines dropped."""
     if depth > 10:
         raise MeasurementError(f"{path}: includes nest more than 10 deep")
-    try:
-        with open(path) as stream:
-            text = stream.read()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
-
     lines = []
-    for line in logical_lines(text):
+    for line in logical_lines(read_text(path)):
         if keyword(line) in (".include", ".inc"):
             name = line.split(None, 1)[1].strip().strip("\"'")
             places = [name] if os.path.isabs(name) else [os.path.join(os.path.dirname(path), name), name]
