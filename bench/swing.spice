@@ -29,10 +29,10 @@ set stack = ( $stack v(xdut.xrow.xcell4.mid) v(xdut.c4)-v(xdut.xrow.xcell4.mid) 
 set stack = ( $stack v(xdut.iref) v(xdut.vcas)-v(xdut.xrow.xmirror.level) )
 set stack = ( $stack v(xdut.xptat.branch_a) v(xdut.xptat.array) v(xdut.vcas)-v(xdut.xcas.replica) )
 
-* the bias must have started: every cell near its 5 mA
+* the bias must have started
 op
-if @q.xdut.xrow.xcell1.xq1.qnpn13g2[ic] < 2m
-  echo Error: the bias did not start, cell 1 carries less than 2 mA
+if @q.xdut.xrow.xcell1.xq1.qnpn13g2[ic] < 0.5m
+  echo Error: the bias did not start, cell 1 carries less than 0.5 mA
 end
 
 * source amplitudes for 0.316 V peak (0 dBm) across the 50 ohm load

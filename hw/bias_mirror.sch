@@ -12,6 +12,7 @@ C {iopin.sym} -600 -840 0 0 {name=p2 lab=vb}
 C {iopin.sym} -600 -800 0 0 {name=p3 lab=vcas}
 C {iopin.sym} -600 -760 0 0 {name=p4 lab=vcc}
 C {iopin.sym} -600 -720 0 0 {name=p5 lab=gnd}
+C {iopin.sym} -600 -680 0 0 {name=p6 lab=ioff}
 T {reference} -340 -700 0 0 0.5 0.5 {}
 T {level replica} 620 -700 0 0 0.5 0.5 {}
 T {op-amp} 1580 -700 0 0 0.5 0.5 {}
@@ -32,12 +33,13 @@ C {lab_pin.sym} 20 -290 0 1 {name=l8 lab=feed2}
 T {cell feed geometry} -40 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 20 -40 0 0 {name=R3 w=0.5u l=29.2u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 -70 0 1 {name=l9 lab=feed2}
-C {lab_pin.sym} 20 -10 0 1 {name=l10 lab=feed3}
+C {lab_pin.sym} 20 -10 0 1 {name=l10 lab=ioff}
 T {cell feed geometry} -40 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 20 240 0 0 {name=R4 w=0.5u l=29.2u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 20 210 0 1 {name=l11 lab=feed3}
+C {lab_pin.sym} 20 210 0 1 {name=l11 lab=ioff}
 C {lab_pin.sym} 20 270 0 1 {name=l12 lab=base}
-T {cell feed geometry} -40 290 0 0 0.2 0.2 {}
+T {cell feed geometry
+ioff lifts the reference base by 45k x ioff} -40 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -300 -320 0 0 {name=C1 model=cap_cmim w=89u l=89u m=1 spiceprefix=X}
 C {lab_pin.sym} -300 -350 0 1 {name=l13 lab=iref}
 C {lab_pin.sym} -300 -290 0 1 {name=l14 lab=base}

@@ -22,7 +22,7 @@ T {60k: senses c0 through at least 50k} -360 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -300 -320 0 0 {name=R2 w=0.5u l=116.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 -350 0 1 {name=l3 lab=icas}
 C {lab_pin.sym} -300 -290 0 1 {name=l4 lab=gnd}
-T {60k: half of c0; icas adds 0.3 V} -360 -270 0 0 0.2 0.2 {}
+T {60k: half of c0; icas adds 0.18 V} -360 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 20 -320 0 0 {name=C1 model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 20 -350 0 1 {name=l5 lab=icas}
 C {lab_pin.sym} 20 -290 0 1 {name=l6 lab=gnd}

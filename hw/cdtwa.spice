@@ -6,11 +6,11 @@
 
 * lines and cells
 xbase   in b1 b2 b3 b4 gnd                  base_line
-xrow    b1 b2 b3 b4 c1 c2 c3 c4 iref vcas vcc gnd  gain_row
+xrow    b1 b2 b3 b4 c1 c2 c3 c4 iref ioff vcas vcc gnd  gain_row
 xcol    c1 c2 c3 c4 out c0 vcc gnd          collector_line
 
 * bias
-xptat   vcc gnd iref icas                   ptat_bias
+xptat   vcc gnd iref icas ioff              ptat_bias
 xcas    vcc gnd icas vcas c0                cascode_bias
 
 * wire-load estimates
@@ -24,8 +24,9 @@ cwc1    c1 gnd 5f
 cwc2    c2 gnd 5f
 cwc3    c3 gnd 5f
 cwc4    c4 gnd 5f
-* vcas and iref run about 300 um along the row on Metal3 (about 0.1 fF/um).
+* vcas, iref and ioff run about 300 um along the row on Metal3 (about 0.1 fF/um).
 cwvcas  vcas gnd 30f
 cwiref  iref gnd 30f
+cwioff  ioff gnd 30f
 
 .ends cdtwa

@@ -101,38 +101,38 @@ N -300 -270 -300 -250 {lab=gnd}
 C {lab_pin.sym} -300 -250 0 1 {name=l27 lab=gnd}
 T {Cb 30 pF: Rb carries no DC
 bottom plate on gnd} -330 -225 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 -600 0 0 {name=R2 w=30e-6 l=1.46e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/inductor.sym} 0 -600 0 0 {name=L6 spiceprefix=X device=spiral l=20n q=15 fq=0.5e9 cp=25f format="@spiceprefix@name @pinlist spiral l=@l q=@q fq=@fq cp=@cp"}
 N 0 -630 0 -650 {lab=vcc}
 C {lab_pin.sym} 0 -650 0 1 {name=l28 lab=vcc}
 N 0 -570 0 -550 {lab=feed}
 C {lab_pin.sym} 0 -550 0 1 {name=l29 lab=feed}
-T {Rdc 15 Ohm, 30 um wide for 28 mA
-with the spirals 25 Ohm of drop} -30 -525 0 0 0.25 0.25 {}
-C {sg13g2_pr/inductor.sym} 0 -300 0 0 {name=L6 spiceprefix=X device=spiral l=20n q=15 fq=0.5e9 cp=25f format="@spiceprefix@name @pinlist spiral l=@l q=@q fq=@fq cp=@cp"}
+N 30 -570 50 -570 {lab=gnd}
+C {lab_pin.sym} 50 -570 0 1 {name=l32 lab=gnd}
+T {Lch 20 nH: Q 15 at 0.5 GHz
+50 fF total} -30 -525 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=R2 w=30e-6 l=1.46e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 0 -330 0 -350 {lab=feed}
 C {lab_pin.sym} 0 -350 0 1 {name=l30 lab=feed}
 N 0 -270 0 -250 {lab=choke}
 C {lab_pin.sym} 0 -250 0 1 {name=l31 lab=choke}
-N 30 -270 50 -270 {lab=gnd}
-C {lab_pin.sym} 50 -270 0 1 {name=l32 lab=gnd}
-T {Lch 20 nH: Q 15 at 0.5 GHz
-50 fF total} -30 -225 0 0 0.25 0.25 {}
-C {sg13g2_pr/inductor.sym} 300 -300 0 0 {name=L7 spiceprefix=X device=spiral l=2n q=15 fq=5e9 cp=3f format="@spiceprefix@name @pinlist spiral l=@l q=@q fq=@fq cp=@cp"}
+T {Rdc 15 Ohm, 30 um wide for 28 mA
+between Lch and Liso it damps the choke C} -30 -225 0 0 0.25 0.25 {}
+C {sg13g2_pr/inductor.sym} 300 -300 0 0 {name=L7 spiceprefix=X device=spiral l=4n q=15 fq=5e9 cp=4f format="@spiceprefix@name @pinlist spiral l=@l q=@q fq=@fq cp=@cp"}
 N 300 -330 300 -350 {lab=choke}
 C {lab_pin.sym} 300 -350 0 1 {name=l33 lab=choke}
 N 300 -270 300 -250 {lab=c0}
 C {lab_pin.sym} 300 -250 0 1 {name=l34 lab=c0}
 N 330 -270 350 -270 {lab=gnd}
 C {lab_pin.sym} 350 -270 0 1 {name=l35 lab=gnd}
-T {Liso 2 nH: Q 15 at 5 GHz
+T {Liso 4 nH: Q 15 at 5 GHz
 hides the choke C} 270 -225 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 600 -300 0 0 {name=R3 w=1e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 -300 0 0 {name=R3 w=2e-6 l=2.82e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 600 -330 600 -350 {lab=choke}
 C {lab_pin.sym} 600 -350 0 1 {name=l36 lab=choke}
 N 600 -270 600 -250 {lab=c0}
 C {lab_pin.sym} 600 -250 0 1 {name=l37 lab=c0}
-T {Rpar 200 Ohm: damps Liso
-against the choke C near 21 GHz} 570 -225 0 0 0.25 0.25 {}
+T {Rpar 400 Ohm: damps Liso
+against the choke C} 570 -225 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 300 -600 0 0 {name=R4 w=40e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 300 -630 300 -650 {lab=vcc}
 C {lab_pin.sym} 300 -650 0 1 {name=l38 lab=vcc}

@@ -17,7 +17,7 @@ N -300 -180 -300 -200 {lab=vb}
 C {lab_pin.sym} -300 -200 0 1 {name=l1 lab=vb}
 N -300 -120 -300 -100 {lab=x}
 C {lab_pin.sym} -300 -100 0 1 {name=l2 lab=x}
-T {Rfeed 15 kOhm: 8 X(Cdiv) at 1 GHz
+T {Rfeed 15 kOhm: 6 X(Cdiv) at 1 GHz
 vb headroom at ss_hot} -330 -75 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 0 -150 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=4}
 N 20 -180 20 -200 {lab=c}
@@ -35,19 +35,19 @@ C {lab_pin.sym} 300 -200 0 1 {name=l7 lab=vcas}
 N 300 -120 300 -100 {lab=cb}
 C {lab_pin.sym} 300 -100 0 1 {name=l8 lab=cb}
 T {Rgx 40 Ohm: damps the shared vcas net} 270 -75 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} -600 150 0 0 {name=C1 model=cap_cmim w=7.47e-6 l=7.47e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -600 150 0 0 {name=C1 model=cap_cmim w=6.645e-6 l=6.645e-6 m=1 spiceprefix=X}
 N -600 120 -600 100 {lab=b}
 C {lab_pin.sym} -600 100 0 1 {name=l9 lab=b}
 N -600 180 -600 200 {lab=x}
 C {lab_pin.sym} -600 200 0 1 {name=l10 lab=x}
-T {Cdiv 85 fF: M = 0.54 with the pad} -630 225 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} -300 150 0 0 {name=C2 model=cap_cmim w=4.42e-6 l=4.42e-6 m=1 spiceprefix=X}
+T {Cdiv 67 fF: M = 0.4 with the pad} -630 225 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} -300 150 0 0 {name=C2 model=cap_cmim w=3.60e-6 l=3.60e-6 m=1 spiceprefix=X}
 N -300 120 -300 100 {lab=x}
 C {lab_pin.sym} -300 100 0 1 {name=l11 lab=x}
 N -300 180 -300 200 {lab=gnd}
 C {lab_pin.sym} -300 200 0 1 {name=l12 lab=gnd}
-T {Cpad 30 fF: r_pi droop corner below 1 GHz} -330 225 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 0 150 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=4}
+T {Cpad 20 fF: r_pi droop corner below 1 GHz} -330 225 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 0 150 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=8}
 N 20 120 20 100 {lab=mid}
 C {lab_pin.sym} 20 100 0 1 {name=l13 lab=mid}
 N -20 150 -40 150 {lab=x}
@@ -56,7 +56,8 @@ N 20 180 20 200 {lab=gnd}
 C {lab_pin.sym} 20 200 0 1 {name=l15 lab=gnd}
 N 20 150 40 150 {lab=gnd}
 C {lab_pin.sym} 40 150 0 1 {name=l16 lab=gnd}
-T {CE Nx = 4: 5 mA at 0.55 of ikf} -30 225 0 0 0.25 0.25 {}
+T {CE Nx = 8: half the density of the
+mirror reference, so the bias tracks r_e} -30 225 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 300 150 0 0 {name=C3 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 N 300 120 300 100 {lab=cb}
 C {lab_pin.sym} 300 100 0 1 {name=l17 lab=cb}

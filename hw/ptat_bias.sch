@@ -11,6 +11,7 @@ C {iopin.sym} -600 -880 0 0 {name=p1 lab=vcc}
 C {iopin.sym} -600 -840 0 0 {name=p2 lab=gnd}
 C {iopin.sym} -600 -800 0 0 {name=p3 lab=iref}
 C {iopin.sym} -600 -760 0 0 {name=p4 lab=icas}
+C {iopin.sym} -600 -720 0 0 {name=p5 lab=ioff}
 T {core} -340 -700 0 0 0.5 0.5 {}
 T {outputs} 300 -700 0 0 0.5 0.5 {}
 T {op-amp} 1260 -700 0 0 0.5 0.5 {}
@@ -91,12 +92,37 @@ C {lab_pin.sym} 320 -600 0 0 {name=l48 lab=amp_out}
 C {lab_pin.sym} 360 -570 0 1 {name=l49 lab=iref}
 C {lab_pin.sym} 360 -600 0 1 {name=l50 lab=vcc}
 T {25 units: iref 1.27 mA at 27 C} 280 -550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 660 -600 0 0 {name=M4 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 660 -600 0 0 {name=M4 l=2u w=2.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 -630 0 1 {name=l51 lab=vcc}
 C {lab_pin.sym} 640 -600 0 0 {name=l52 lab=amp_out}
 C {lab_pin.sym} 680 -570 0 1 {name=l53 lab=icas}
 C {lab_pin.sym} 680 -600 0 1 {name=l54 lab=vcc}
-T {unit / 5: icas 10 uA} 600 -550 0 0 0.2 0.2 {}
+T {unit / 8: icas 6 uA keeps the CE
+below the vce row at ff_cold} 600 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 -600 0 0 {name=M14 l=4u w=2.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1000 -630 0 1 {name=l97 lab=vcc}
+C {lab_pin.sym} 960 -600 0 0 {name=l98 lab=amp_out}
+C {lab_pin.sym} 1000 -570 0 1 {name=l99 lab=ioff}
+C {lab_pin.sym} 1000 -600 0 1 {name=l100 lab=vcc}
+T {unit / 17: ioff holds the cells near
+half the reference density} 920 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 980 -320 0 0 {name=R4 w=0.5u l=450u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 980 -350 0 1 {name=l101 lab=ioff}
+C {lab_pin.sym} 980 -290 0 1 {name=l102 lab=sink1}
+T {R4 to R7: 930k draw a Vbe share of
+ioff back, so ioff grows faster than T} 920 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 980 -40 0 0 {name=R5 w=0.5u l=450u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 980 -70 0 1 {name=l103 lab=sink1}
+C {lab_pin.sym} 980 -10 0 1 {name=l104 lab=sink2}
+T {of four} 920 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 980 240 0 0 {name=R6 w=0.5u l=450u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 980 210 0 1 {name=l105 lab=sink2}
+C {lab_pin.sym} 980 270 0 1 {name=l106 lab=sink3}
+T {of four} 920 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 980 520 0 0 {name=R7 w=0.5u l=450u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 980 490 0 1 {name=l107 lab=sink3}
+C {lab_pin.sym} 980 550 0 1 {name=l108 lab=gnd}
+T {of four} 920 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -600 0 0 {name=M5 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -630 0 1 {name=l55 lab=vcc}
 C {lab_pin.sym} 1280 -600 0 0 {name=l56 lab=amp_out}
