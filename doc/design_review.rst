@@ -76,8 +76,9 @@ the failing case, its severity, the fix, and the test or run that covers it; doc
      - r_π ∥ Rfeed shunts the divider: the corner sits near 1 GHz and the 1 GHz-referred rows hide a tilted
        passband.
      - high
-     - Cdiv 85 fF with a 30 fF pad to gnd moves the corner below 1 GHz; a resistor across Cdiv was tried and
-       cannot track r_π (2-22 kΩ over the corners). Own rows bound the passband from 1 to 35 GHz.
+     - A pad cap_cmim from the CE base to gnd with a larger Cdiv moves the corner below 1 GHz; a resistor
+       across Cdiv was tried and cannot track r_π (2-22 kΩ over the corners). Own rows bound the passband from
+       1 to 35 GHz.
      - rows s21_flat, s21_band_min, s21_band_max
    * - R2.2
      - A 30 pF output block's bottom plate adds about 140 fF to a 26 fF half-section; |S22| ≈ −6.4 dB at 30 GHz,

@@ -3,20 +3,21 @@
 cdtwa is a 50 Ω broadband gain block for the receive path of a 100 Gb/s-class optical receiver, placed after the
 TIA. It is a capacitive-division traveling-wave amplifier in IHP SG13G2: four npn13G2 cascode cells between a base
 line and a collector line of lumped spirals, each cell's input divided by a series cap_cmim so that its loading on
-the base line falls by M ≈ 0.54. It runs from 2.25 to 2.75 V and -40 to 125 °C, aims at 9 to 12 dB of flat gain to
-at least 35 GHz, and biases itself from a PTAT reference that holds gm·Z0 over temperature.
+the base line falls by M ≈ 0.40. It runs from 2.25 to 2.75 V and -40 to 125 °C, gives 9 to 12 dB of flat gain to
+at least 35 GHz at every corner, and biases itself from a PTAT reference through a mirror that makes the cells'
+current track the HBT's emitter resistance.
 
 ```
- in ──Lb/2── b1 ──Lb── b2 ──Lb── b3 ──Lb── b4 ──Lb/2── Rt ── gnd                  base_line
+ in ──Lb/2── b1 ──Lb── b2 ──Lb── b3 ──Lb── b4 ──Lb/2── Rt ── gnd                        base_line
              │         │         │         │
-       ┌─────┴─────────┴─────────┴─────────┴─────┐  vb  ┌─────────────┐ iref ┌───────────┐
-       │ gain_row: 4 × gain_cell                 │◄─────│ bias_mirror │◄─────│ ptat_bias │
-       │ (Cdiv, Cpad, rppd feed, CE + CB npn13G2)│      └─────────────┘      └─────┬─────┘
-       │                                         │◄──── vcas ── cascode_bias ◄─icas─┘
-       └─────┬─────────┬─────────┬─────────┬─────┘                 ▲ senses c0 (RC)
+       ┌─────┴─────────┴─────────┴─────────┴─────┐  vb  ┌─────────────┐ iref, ioff ┌───────────┐
+       │ gain_row: 4 × gain_cell                 │◄─────│ bias_mirror │◄───────────│ ptat_bias │
+       │ (Cdiv, Cpad, rppd feed, CE + CB npn13G2)│      └─────────────┘            └─────┬─────┘
+       │                                         │◄──── vcas ── cascode_bias ◄──── icas ─┘
+       └─────┬─────────┬─────────┬─────────┬─────┘                   ▲ senses c0 (RC)
              c1        c2        c3        c4
  gnd ─Cb─Rb─ c0 ──Lc/2── c1 ──Lc── c2 ──Lc── c3 ──Lc── c4 ──Lc/2── out ── external DC block
-             └── Liso ── Lch ── Rdc ── vcc (damped decoupling to gnd)               collector_line
+             └── Liso ── Rdc ── Lch ── vcc (damped decoupling to gnd)                     collector_line
 ```
 
 ## Results
@@ -27,20 +28,20 @@ extracted yet, and the model rows have no bench yet.
 
 | row | limit | worst | at | status |
 |---|---|---|---|---|
-| S21 at 1 GHz | 9 to 12 dB | 9.38 / 11.97 dB | ss_hot / ff_cold | met |
-| 3 dB bandwidth | ≥ 35 GHz | 98.3 GHz | ss_hot | met |
-| largest S11, 1-30 GHz | ≤ −7 dB | −20.2 dB | ss_hot | met |
-| largest S22, 1-30 GHz | ≤ −7 dB | −15.4 dB | ff_cold | met |
-| noise figure at 20 GHz (.noise) | ≤ 9 dB | 7.34 dB | ss_hot | met |
-| least μ, 0.1-100 GHz | ≥ 1.05 | 2.35 | ss_hot | met |
-| largest npn13G2 Vce, 0 dBm out, 2.75 V | ≤ 1.5 V | 1.41 V | ss, 125 °C | met |
-| supply power | ≤ 80 mW | 53.9 mW | tt | met |
-| transient gain, -20 dBm at 10 GHz after power-up | ≥ 9 dB | 9.83 dB | ss_hot | met |
-| start-up settling from a 10 µs ramp | ≤ 15 µs | 11.6 µs | ss_hot | met |
-| bias loop phase margin | ≥ 45° | 73.4° | ff_cold | met |
-| S21 at 1 GHz, 10 mismatch samples | 9 to 12 dB | 10.27 / 11.48 dB | tt | met |
-| flatness, 1-35 GHz (own row) | ≤ 3 dB | 2.13 dB | ss_hot | met |
-| least / largest S21, 1-35 GHz (own rows) | 9 to 12 dB | 8.33 / 13.23 dB | ss_hot / ff_cold | missed |
+| S21 at 1 GHz | 9 to 12 dB | 10.12 / 10.74 dB | ss_hot, ff_cold / tt | met |
+| 3 dB bandwidth | ≥ 35 GHz | 94.6 GHz | ss_hot | met |
+| largest S11, 1-30 GHz | ≤ −7 dB | −18.8 dB | ss_hot | met |
+| largest S22, 1-30 GHz | ≤ −7 dB | −17.2 dB | ff_cold | met |
+| noise figure at 20 GHz (.noise) | ≤ 9 dB | 6.60 dB | ss_hot | met |
+| least μ, 0.1-100 GHz | ≥ 1.05 | 2.18 | ss_cold | met |
+| largest npn13G2 Vce, 0 dBm out, 2.75 V | ≤ 1.5 V | 1.36 V | ff, -40 °C | met |
+| supply power | ≤ 80 mW | 45.9 mW | tt | met |
+| transient gain, -20 dBm at 10 GHz after power-up | ≥ 9 dB | 9.82 dB | ff_cold | met |
+| start-up settling from a 10 µs ramp | ≤ 15 µs | 13.9 µs | ff_cold | met |
+| bias loop phase margin | ≥ 45° | 72.6° | ff_cold | met |
+| S21 at 1 GHz, 10 mismatch samples | 9 to 12 dB | 10.18 / 11.47 dB | tt | met |
+| least / largest S21, 1-35 GHz (own rows) | 9 to 12 dB | 9.16 / 11.82 dB | ss_hot / ff_hot | met |
+| flatness, 1-35 GHz (own row) | ≤ 3 dB | 1.94 dB | ss_hot | met |
 | model against transistors at 20 GHz | ≤ 0.7 dB | | | not built |
 
 What is not met or not built yet is listed in signoff/pending, which CI prints. The datasheet is docs/datasheet.md;

@@ -59,5 +59,38 @@ that vb sources (35 µA at ff_cold to 168 µA at ss_hot), so at ff_cold the refe
 1.31 V; the kit's thermal resistance, which scales as Nx^-0.9, adds about 1.8 % even at equal Vce. The cells then run
 4.8 % above 4·iref at ff_cold (within 0.4 % at the other corners). Integral action on the reference's Vce, a cascode
 on the reference and a higher op-amp gain with a larger C1 were each tried: each held the ratio within 1 % but broke
-start-up (12 to 19 µs), the operating point at ff_cold, or the 1.5 V Vce row. The error stands, and S21 at 1 GHz has
-0.03 dB of margin at ff_cold.
+start-up (12 to 19 µs), the operating point at ff_cold, or the 1.5 V Vce row. The Vce error stands; the bias law
+of 4.1, which came later, took S21 at 1 GHz at ff_cold from 11.97 dB (0.03 dB of margin) to 10.12 dB.
+
+## 4. Passband over the corners
+
+**4.1 The passband left the 9 to 12 dB window at four corners.** With a plain PTAT cell current (5 mA·T/300 K) the
+least |S21| from 1 to 35 GHz was 8.33 dB at ss_hot and the largest 13.23 dB at ff_cold. Moving one corner knob at a
+time at 20 GHz showed the cause: the HBT's corner alone moves the gain by -1.33 / +1.45 dB, 0.86 / 0.95 dB of it
+through the emitter resistance r_e (×1.27 / ×0.73), which is about half of the cell's emitter impedance; the rppd
+and cap_cmim corners tilt low against high frequency by about ±1 dB. The fix makes the bias track r_e: the CE is
+Nx = 8 at half the density of the Nx = 1 reference, and a PTAT offset current ioff lifts the reference's base
+through three of its four feed resistors, so the cells' current rises where r_e rises. The passband now spans
+9.16 to 11.82 dB over the five corners.
+
+**4.2 Nx = 8 at the reference's density alone gave a 5.0 dB spread.** As r_e's share fell, the C_in, tf and cjc
+terms took over. The cells run below the reference's density with the offset of 4.1 instead.
+
+**4.3 A purely PTAT offset starved ff_cold.** The cells fell to 2.4 mA and the transient gain to 9.02 dB, since the
+r_e tracking is strongest at -40 °C where kT/q is least. 930 kΩ from ioff to gnd takes back a Vbe-scaled share, so
+ioff rises faster than temperature.
+
+**4.4 Lower cell current raised V(c0) at ff_cold.** The CE reached 1.49 V with a 0 dBm output and start-up took
+17 µs, as the mirror's slow level filter drifted the reference's self-heating. icas went from 10 to 6 µA, which
+lowers vcas by 0.12 V: 1.36 V and 13.9 µs.
+
+**4.5 The choke cost 0.6 dB at 20 GHz.** Liso resonated in series with the choke's 25 fF end capacitance. Rdc now
+sits between the choke and Liso, Liso is 4 nH and the resistor across it 400 Ω.
+
+**4.6 The 930 kΩ return as one 1800 µm rppd broke the operating point at ff_cold.** ngspice reported a singular
+matrix at an inner node of the rppd model during gmin stepping; four 450 µm pieces converge. Near the fast-HBT,
+slow-passive cold crossing the operating point still failed in gmin and source stepping, and the transient
+fallback failed too; `rshunt=1e12` in the configuration's simulator options lets it converge.
+
+**4.7 A resistor in the CB base and a smaller pad were tried and dropped.** 100 Ω in the CB base cost 0.5 dB of
+high-frequency gain at ss_hot, and dropping the pad did not narrow the HBT's spread.

@@ -11,18 +11,18 @@ The table names, for each finding, the row or run that shows it and what it show
 
 | id | finding | test or run | result now |
 |---|---|---|---|
-| DR1 | the base feed's DC drop leaves vb no headroom | `make review-run` (dcop: vb_v, vdd_minus_vb_v); rows s21_1g, bw_3db, nf_20g at ss_hot | vdd − vb ≥ 0.79 V at every corner (ss_hot), against 0.4 V; Rfeed is 15 kΩ because β is 167 at ss_hot, not 280; rows met |
-| DR2 | the mirror's reference is over-stressed and runs hotter than the cells | row vce (bench swing counts the reference and every bias npn13G2); row bias_loop_pm (loop mirror); dcop ic_error_pct | reference Vce 0.94 to 1.27 V; vce row met (1.41 V worst); mirror loop 73° to 83°; cells within 0.4 % of 4·iref except +4.8 % at ff_cold (docs/failures.md 3.7) |
-| DR3 | a mirror ratio of 15 cannot be drawn | dcop ic_error_pct; row s21_1g | K = 4 (Nx = 1 reference, Nx = 4 CE), iref 1.26 mA; cell current −8.1 % to +15.8 % of 5 mA·T/300 K, mostly R_ptat's rppd corner; s21_1g met (9.38 to 11.97 dB) |
-| DR4 | vcas cannot be reached by an NMOS follower | row vce at 2.75 V, -40 and 125 °C; dcop vce_ce_min_v, vce_cb_min_v | PMOS-pass regulator; least CE / CB Vce 1.07 / 0.79 V at ss_cold and 1.03 / 0.57 V at ss_hot; vce row met |
-| DR5 | gm_eff of 85 mS cannot be reached | row s21_1g at every corner | Nx = 4, M ≈ 0.54; S21 at 1 GHz 9.38 (ss_hot) to 11.97 dB (ff_cold) |
-| DR6 | the back termination carries collector DC | dcop rb_dc_ua, rdc_ma_per_um at ff_hot; row vce | Rb carries no DC (Cb 30 pF); Rdc (15 Ω, 30 µm) carries 29.5 mA at ff_hot, 0.98 mA/µm |
-| DR7 | μ at 0.1 GHz falls below 1.05 | row mu; sp prints mu_0g1 | μ(0.1 GHz) ≥ 3.37 at every corner; the on-chip Cblk is gone (R2.2), the external block is in every bench |
-| DR8 | μ at 100 GHz falls below 1.05 | row mu; sp prints mu_100g | f_B ≈ 127 GHz; μ(100 GHz) ≥ 2.38 at every corner without a loss network |
-| DR9 | the decoupling resonates with the supply lead | rows s11, s22, s21_1g with the 1 nH + 0.2 Ω lead in every bench | 40 pF with 5 Ω in series; |S11| ≤ −20.2 dB, |S22| ≤ −15.4 dB from 1 to 30 GHz |
-| DR10 | three measurements can't be made on the flat extracted row | bench startup judges nets (vb, vcas, four bases, c0) and the supply current; figure names as the lock reads them | settle 10.6 to 11.6 µs; the model bench is not built yet (signoff/pending) |
-| DR11 | rsil terminations tilt the response by ±3.4 dB | `make rsil-study` beside `make review-run` | see section 2: with rsil the bandwidth at ss_hot is 20.5 GHz |
-| R2.1 | the HBT's input resistance puts the divider's corner near 1 GHz | rows s21_flat, s21_band_min, s21_band_max (own) | Cdiv 85 fF with a 30 fF pad; flatness ≤ 2.13 dB; the 9 to 12 dB window from 1 to 35 GHz is missed at four corners (signoff/pending) |
+| DR1 | the base feed's DC drop leaves vb no headroom | `make review-run` (dcop: vb_v, vdd_minus_vb_v); rows s21_1g, bw_3db, nf_20g at ss_hot | vdd − vb ≥ 0.93 V at every corner (ss_hot), against 0.4 V; Rfeed is 15 kΩ because β is 167 at ss_hot, not 280; rows met |
+| DR2 | the mirror's reference is over-stressed and runs hotter than the cells | row vce (bench swing counts the reference and every bias npn13G2); row bias_loop_pm (loop mirror); dcop cell currents | vce row met (1.36 V worst); mirror loop 72.6° to 83°; the reference's Vce is not held to the CE's at ff_cold (docs/failures.md 3.7) |
+| DR3 | a mirror ratio of 15 cannot be drawn | dcop cell currents; row s21_1g | Nx = 1 reference against an Nx = 8 CE at half its density, iref 1.26 mA; cells 4.20 mA at tt, 2.63 to 6.52 mA over the corners by design (r_e tracking); s21_1g met (10.12 to 10.74 dB) |
+| DR4 | vcas cannot be reached by an NMOS follower | row vce at 2.75 V, -40 and 125 °C; dcop vce_ce_min_v, vce_cb_min_v | PMOS-pass regulator; least CE / CB Vce 0.98 / 0.88 V at ss_cold and 0.78 / 0.67 V at ss_hot; vce row met |
+| DR5 | gm_eff of 85 mS cannot be reached | row s21_1g at every corner | M ≈ 0.40 with gm_eff held by the bias; S21 at 1 GHz 10.12 to 10.74 dB |
+| DR6 | the back termination carries collector DC | dcop rb_dc_ua, rdc_ma_per_um at ff_hot; row vce | Rb carries no DC (Cb 30 pF); Rdc (15 Ω, 30 µm) carries 23.6 mA at ff_hot, 0.79 mA/µm (0.86 mA/µm at ss_hot) |
+| DR7 | μ at 0.1 GHz falls below 1.05 | row mu; sp prints mu_0g1 | μ(0.1 GHz) ≥ 4.07 at every corner; the on-chip Cblk is gone (R2.2), the external block is in every bench |
+| DR8 | μ at 100 GHz falls below 1.05 | row mu; sp prints mu_100g | f_B ≈ 127 GHz; μ(100 GHz) ≥ 2.18 at every corner without a loss network |
+| DR9 | the decoupling resonates with the supply lead | rows s11, s22, s21_1g with the 1 nH + 0.2 Ω lead in every bench | 40 pF with 5 Ω in series; S11 ≤ −18.8 dB and S22 ≤ −17.2 dB from 1 to 30 GHz |
+| DR10 | three measurements can't be made on the flat extracted row | bench startup judges nets (vb, vcas, four bases, c0) and the supply current; figure names as the lock reads them | settle 10.3 to 13.9 µs; the model bench is not built yet (signoff/pending) |
+| DR11 | rsil terminations tilt the response by ±3.4 dB | `make rsil-study` beside `make review-run` | see section 2: with rsil the bandwidth at ss_hot is 23.0 GHz |
+| R2.1 | the HBT's input resistance puts the divider's corner near 1 GHz | rows s21_flat, s21_band_min, s21_band_max (own) | Cdiv with a pad to gnd (now 67 fF and 20 fF); flatness ≤ 1.94 dB; S21 within 9.16 to 11.82 dB from 1 to 35 GHz at every corner |
 | R2.2 | the output block's plate capacitance exceeds its half-section | row s22 | Cblk removed from the chip; out sits at the collector DC level and every bench has an external 10 nF block |
 
 ## 2. Terminations in rsil and rppd (DR11)
@@ -32,10 +32,10 @@ from `make review-run` and `make rsil-study`.
 
 | corner | terminations | S21 1 GHz (dB) | 3 dB bandwidth (GHz) | flatness 1-35 GHz (dB) | S11 / S22 max (dB) |
 |---|---|---|---|---|---|
-| ss_hot | rppd | 9.38 | 98.3 | 2.13 | −20.2 / −17.9 |
-| ss_hot | rsil | 11.50 | 20.5 | 4.66 | −13.2 / −12.4 |
-| ff_cold | rppd | 11.97 | > 100 | 1.26 | −23.7 / −15.4 |
-| ff_cold | rsil | 9.55 | > 100 | 4.07 | −14.6 / −11.7 |
+| ss_hot | rppd | 10.12 | 94.6 | 1.94 | −18.8 / −18.8 |
+| ss_hot | rsil | 12.25 | 23.0 | 4.63 | −12.5 / −13.0 |
+| ff_cold | rppd | 10.12 | > 100 | 1.47 | −23.5 / −17.2 |
+| ff_cold | rsil | 7.69 | > 100 | 4.10 | −14.5 / −12.4 |
 
 ## 3. Operating point at the five corners
 
@@ -43,14 +43,17 @@ The table gives the dcop figures of `make review-run`.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| vb (V) | 1.022 | 1.021 | 1.452 | 0.943 | 1.013 |
-| vdd − vb (V) | 1.474 | 1.226 | 0.793 | 1.803 | 1.731 |
-| vcas (V) | 2.072 | 2.011 | 1.880 | 2.231 | 2.096 |
-| V(c0) (V) | 2.027 | 1.896 | 1.643 | 2.349 | 2.093 |
-| cell Ic (mA) | 5.04 | 3.57 | 6.15 | 4.50 | 7.40 |
+| vb (V) | 0.933 | 0.964 | 1.311 | 0.887 | 0.875 |
+| vdd − vb (V) | 1.563 | 1.283 | 0.933 | 1.861 | 1.870 |
+| vcas (V) | 1.955 | 1.912 | 1.638 | 2.202 | 1.948 |
+| V(c0) (V) | 2.037 | 1.885 | 1.499 | 2.473 | 2.128 |
+| cell Ic (mA) | 4.20 | 3.16 | 6.52 | 2.63 | 5.91 |
 | 5 mA·T/300 K (mA) | 5.00 | 3.89 | 6.64 | 3.89 | 6.64 |
-| error (%) | +0.7 | −8.1 | −7.3 | +15.8 | +11.5 |
-| least CE / CB Vce (V) | 1.18 / 0.80 | 1.07 / 0.79 | 1.03 / 0.57 | 1.31 / 1.00 | 1.27 / 0.76 |
+| difference (%) | −16.0 | −18.7 | −1.7 | −32.4 | −10.9 |
+| least CE / CB Vce (V) | 1.08 / 0.92 | 0.98 / 0.88 | 0.78 / 0.67 | 1.31 / 1.14 | 1.14 / 0.93 |
 | Rb DC current | 0 | 0 | 0 | 0 | 0 |
-| Rdc current (mA/µm) | 0.67 | 0.48 | 0.82 | 0.60 | 0.98 |
-| μ at 0.1 / 100 GHz | 3.41 / 2.79 | 3.44 / 2.38 | 3.44 / 2.38 | 3.37 / 3.38 | 3.38 / 3.17 |
+| Rdc current (mA/µm) | 0.56 | 0.42 | 0.86 | 0.35 | 0.79 |
+| μ at 0.1 / 100 GHz | 4.08 / 2.54 | 4.07 / 2.18 | 4.08 / 2.22 | 4.09 / 3.30 | 4.12 / 3.07 |
+
+The cells no longer follow 5 mA·T/300 K: the bias tracks the HBT's emitter resistance (docs/failures.md, 4.1), so
+the difference column shows the law, not an error.
