@@ -72,5 +72,6 @@ Run the tests (known answers of the RF measurement code, then the whole sign-off
 | tests/ | known-answer tests; cases/ holds their inputs, faults/ the planted faults |
 | doc/, docs/ | design review, datasheet, review table, failure notes, plots |
 
-Other make targets: `review-run` (operating point and S-parameters at the five corners), `rsil-study` (the lines
-with rsil terminations at ss_hot and ff_cold), `plots` (docs/sparams.png and docs/noise.png).
+Other make targets record runs longer than CI needs: `review-run` (operating point and S-parameters at the five
+corners), `rsil-study` (the lines with rsil terminations at ss_hot and ff_cold), `crossings` (six crossings of the
+specification's ranges, studies/crossings.toml) and `plots` (docs/sparams.png and docs/noise.png).
