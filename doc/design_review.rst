@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by working concrete cases through it at the worst corners,
-and read a second time once the first circuit was planned. Each case that held changed the plan. The table gives
-the failing case, its severity, the fix, and the test or run that covers it; docs/review.md gives the results.
+and read a second time once the first circuit was planned (R2). Its two later departures, the output without an
+on-chip DC block and the bias that tracks the HBT's emitter resistance, were reviewed the same way on the simulated
+circuit (R3). Each case that held changed the plan or stands open. The table gives the failing case, its severity,
+the fix or the reason for none, and the test or run that covers it; docs/review.md gives the results.
 
 .. list-table::
    :header-rows: 1
@@ -86,3 +88,39 @@ the failing case, its severity, the fix, and the test or run that covers it; doc
      - high
      - No block on the chip; out sits at the collector DC level and needs an external DC block.
      - row s22; every bench has the external block
+   * - R3.1
+     - Under mismatch the single Nx = 1 reference spreads the cell current by σ 7-11 %; at ss_hot the least |S21|
+       to 35 GHz falls to 8.70 dB and at ff_hot the largest reaches 12.59 dB.
+     - high
+     - Open: a reference averaged over several devices. Listed in signoff/pending.
+     - rows s21_band_min_mismatch, s21_band_max_mismatch (ss_hot, ff_hot, 10 samples)
+   * - R3.2
+     - At ff_cold one mismatch sample settles in 15.97 µs against 15 µs; the supply current settles last.
+     - medium
+     - Open: a faster or better-preset level filter in the mirror. Listed in signoff/pending.
+     - row startup_mismatch (ff_cold, 10 samples)
+   * - R3.3
+     - Without the on-chip block the supply reaches the load through the choke at −2.9 dB near 10 MHz.
+     - medium
+     - Open: an on-chip block whose bottom plate is absorbed in the output half-section, or a stated supply-noise
+       limit. The datasheet states the transfer.
+     - an AC run from the supply to the load (not yet a bench)
+   * - R3.4
+     - The operating point at ff_cold fails for some mismatch samples and with a DC-coupled 1.2 V load, even with
+       rshunt.
+     - medium
+     - Open: nodesets on vb, ioff, c0 and vcas made the failing sample converge; not applied yet.
+     - sp at ff_cold with 10 samples (outside CI)
+   * - R3.5
+     - out DC-coupled to 0 V pulls V(c0) to 1.0 V at ss_hot (S21 at 35 GHz 7.6 dB) and the supply to 107 mW at tt.
+     - medium
+     - The datasheet requires an external DC block, or a termination near the collector level.
+     - sp and op with a DC-coupled load (outside CI)
+   * - R3.6
+     - At the crossing of a slow HBT and fast passives at 125 °C the cells run at 8.4 mA and r_π pushes the
+       divider's corner past 1 GHz: S21 7.96 dB at 1 GHz.
+     - medium
+     - Open: a lower divider corner, or a current that does not follow R_ptat's corner. Listed in
+       signoff/pending.
+     - ``make crossings``
+

@@ -42,6 +42,8 @@ extracted yet, and the model rows have no bench yet.
 | S21 at 1 GHz, 10 mismatch samples | 9 to 12 dB | 10.18 / 11.47 dB | tt | met |
 | least / largest S21, 1-35 GHz (own rows) | 9 to 12 dB | 9.16 / 11.82 dB | ss_hot / ff_hot | met |
 | flatness, 1-35 GHz (own row) | ≤ 3 dB | 1.94 dB | ss_hot | met |
+| least / largest S21, 1-35 GHz, 10 mismatch samples (own rows) | 9 to 12 dB | 8.70 / 12.59 dB | ss_hot / ff_hot | missed |
+| start-up settling, 10 mismatch samples (own row) | ≤ 15 µs | 15.97 µs | ff_cold | missed |
 | model against transistors at 20 GHz | ≤ 0.7 dB | | | not built |
 
 What is not met or not built yet is listed in signoff/pending, which CI prints. The datasheet is docs/datasheet.md;

@@ -17,9 +17,15 @@ The table lists the top cell's ports (hw/cdtwa.spice).
 | pin | DC level | function |
 |---|---|---|
 | in | 0 V | RF input, 50 Ω; terminated to gnd by Rt at the base line's far end, so a source with a DC offset needs a DC block |
-| out | V(c0), 1.5 to 2.5 V | RF output, 50 Ω; sits at the collector line's DC level and needs an external DC block (10 nF in every bench) |
+| out | V(c0), 1.5 to 2.5 V | RF output, 50 Ω; sits at the collector line's DC level and needs an external DC block (10 nF in every bench) or a termination near that level |
 | vcc | 2.25 to 2.75 V | supply; every bench feeds it through 1 nH and 0.2 Ω |
 | gnd | 0 V | ground |
+
+A load DC-coupled to 0 V pulls V(c0) to 1.0 V at ss_hot, where the cascode nears saturation (S21 at 35 GHz falls
+from 9.2 to 7.6 dB), and raises the supply power at tt to 107 mW. The supply also reaches out through the choke: the
+transfer from the supply pin to a 50 Ω load behind the external block is −6.4 dB at 1 MHz, −2.9 dB at 10 MHz and
+−7.8 dB at 100 MHz at tt, so supply noise in that range must be held below the output's noise floor by the
+application.
 
 ## 2. Operating conditions
 
@@ -63,8 +69,16 @@ function startup loop --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` (th
 Device stress is judged at 2.75 V and both temperature ends, with a 0 dBm output at 1 GHz and then at 20 GHz
 (bench swing). The largest Vce of any npn13G2, bias devices included, is 1.36 V (ff, -40 °C) against 1.5 V.
 
-Over ten fixed-seed mismatch samples at tt (`signoff sim signoff/cdtwa.toml sp --corner tt`), S21 at 1 GHz spans
-10.18 to 11.47 dB (σ 0.40 dB); the supply current spans 16.0 to 21.9 mA.
+Over ten fixed-seed mismatch samples (`signoff run signoff/cdtwa.toml`), S21 at 1 GHz spans 10.18 to 11.47 dB at tt
+(σ 0.40 dB). The single Nx = 1 reference's mismatch spreads the cell current by σ 7 to 11 %, so at the hot corners
+the passband leaves the window in some samples, and at ff_cold one sample settles late; the table gives the worst
+sample.
+
+| figure | limit | corner | range over 10 samples | status |
+|---|---|---|---|---|
+| least S21, 1-35 GHz (dB) | ≥ 9 | ss_hot, ff_hot | 8.70 to 11.35 | missed in 1 of 20 |
+| largest S21, 1-35 GHz (dB) | ≤ 12 | ss_hot, ff_hot | 10.54 to 12.59 | missed in 6 of 20 |
+| start-up settling (µs) | ≤ 15 | ff_cold | 12.99 to 15.97 | missed in 1 of 10 |
 
 ## 4. Typical performance
 
@@ -137,6 +151,8 @@ The table lists what was run and what was not.
 | every locked row of the specification but the model's, five corners, schematic | run by `signoff run signoff/cdtwa.toml`; all met |
 | passband 9 to 12 dB and flatness from 1 to 35 GHz (own rows) | run; met at the five corners |
 | S21 at 1 GHz over 10 mismatch samples | run at tt; met |
+| passband and start-up over 10 mismatch samples | run at ss_hot, ff_hot (passband) and ff_cold (start-up); missed in some samples (section 3) |
+| supply-to-output transfer, DC-coupled loads, operating point under mismatch at ff_cold | run once outside CI; stated in section 1 and docs/review.md; no bench yet |
 | planted circuit fault (iref mirror doubled) | caught by the power row |
 | gain_row layout, DRC, LVS, extraction | not done |
 | Verilog-A model, model agreement, group delay and P1dB on the model | not done |

@@ -94,3 +94,22 @@ fallback failed too; `rshunt=1e12` in the configuration's simulator options lets
 
 **4.7 A resistor in the CB base and a smaller pad were tried and dropped.** 100 Ω in the CB base cost 0.5 dB of
 high-frequency gain at ss_hot, and dropping the pad did not narrow the HBT's spread.
+
+## 5. Found by the review of the departures
+
+**5.1 Mismatch breaks the passband at the hot corners (open).** The single Nx = 1 reference's HBT mismatch spreads
+the cell current by σ 6.8 % at ff_hot on its own (MOS mismatch 1.7 %, resistors 0.5 %), and the r_e-tracking law
+leaves 0.2 to 0.8 dB of passband margin there: over ten samples the least |S21| to 35 GHz reaches 8.70 dB at ss_hot
+and the largest 12.59 dB at ff_hot. A reference averaged over several devices is the fix to try.
+
+**5.2 Start-up under mismatch at ff_cold (open).** One sample of ten settles in 15.97 µs; the supply current is
+the last signal to settle, as the mirror's slow level filter (1.2 MΩ with 9 pF / 8 pF) drifts the reference's
+self-heating at ff_cold's low cell current.
+
+**5.3 Supply rejection without the on-chip block (open).** The supply reaches the load through the choke and Rdc at
+−2.9 dB near 10 MHz at tt, where the plan's 30 pF block gave −19.3 dB.
+
+**5.4 Operating point at ff_cold (open).** With all mismatch, sample 1 of sp at ff_cold fails in gmin stepping,
+source stepping and the transient fallback, though the same sample starts correctly from the supply ramp. Nodesets
+on vb, ioff, c0 and vcas made it converge; they are not applied yet.
+

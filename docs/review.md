@@ -1,7 +1,7 @@
 # Review table
 
-Each finding of the plan's design review (DR1 to DR11) and of its second reading (R2.1, R2.2) has a test or a
-recorded run. The results below come from the schematic with wire-load estimates: `signoff run
+Each finding of the plan's design review (DR1 to DR11), of its second reading (R2.1, R2.2) and of the review of
+its later departures (R3.1 to R3.6) has a test or a recorded run. The results below come from the schematic with wire-load estimates: `signoff run
 signoff/cdtwa.toml` (every row, five corners), `make review-run` (benches dcop and sp at the five corners) and
 `make rsil-study` (bench sp at ss_hot and ff_cold with rsil terminations). No layout is extracted yet.
 
@@ -24,6 +24,12 @@ The table names, for each finding, the row or run that shows it and what it show
 | DR11 | rsil terminations tilt the response by ±3.4 dB | `make rsil-study` beside `make review-run` | see section 2: with rsil the bandwidth at ss_hot is 23.0 GHz |
 | R2.1 | the HBT's input resistance puts the divider's corner near 1 GHz | rows s21_flat, s21_band_min, s21_band_max (own) | Cdiv with a pad to gnd (now 67 fF and 20 fF); flatness ≤ 1.94 dB; S21 within 9.16 to 11.82 dB from 1 to 35 GHz at every corner |
 | R2.2 | the output block's plate capacitance exceeds its half-section | row s22 | Cblk removed from the chip; out sits at the collector DC level and every bench has an external 10 nF block |
+| R3.1 | mismatch spreads the passband at the hot corners | rows s21_band_min_mismatch, s21_band_max_mismatch | missed: 8.70 dB at ss_hot, 12.59 dB at ff_hot (signoff/pending) |
+| R3.2 | start-up under mismatch at ff_cold | row startup_mismatch | missed: 15.97 µs in one sample of ten (signoff/pending) |
+| R3.3 | the supply reaches the load without an on-chip block | AC run from the supply to the load, outside CI | −6.4 dB at 1 MHz, −2.9 dB at 10 MHz, −7.8 dB at 100 MHz at tt; stated in the datasheet; open |
+| R3.4 | the operating point fails at ff_cold under some mismatch samples | sp at ff_cold, 10 samples, outside CI | one sample of ten fails; open (signoff/pending) |
+| R3.5 | a DC-coupled load moves the collector level | sp and op with out DC-coupled to 0 V, outside CI | V(c0) 1.0 V at ss_hot, 107 mW at tt; the datasheet requires the external block |
+| R3.6 | the crossing of a slow HBT and fast passives at 125 °C | `make crossings` | S21 at 1 GHz 7.96 dB; open (signoff/pending) |
 
 ## 2. Terminations in rsil and rppd (DR11)
 
