@@ -100,7 +100,14 @@ high-frequency gain at ss_hot, and dropping the pad did not narrow the HBT's spr
 **5.1 Mismatch breaks the passband at the hot corners (open).** The single Nx = 1 reference's HBT mismatch spreads
 the cell current by σ 6.8 % at ff_hot on its own (MOS mismatch 1.7 %, resistors 0.5 %), and the r_e-tracking law
 leaves 0.2 to 0.8 dB of passband margin there: over ten samples the least |S21| to 35 GHz reaches 8.70 dB at ss_hot
-and the largest 12.59 dB at ff_hot. A reference averaged over several devices is the fix to try.
+and the largest 12.59 dB at ff_hot. A reference of four Nx = 1 units was tried (iref ×4, feeds /4, ioff ×4 with its
+return /4, C1 48 pF, the PTAT op-amp's Miller capacitor 3.9 pF to hold its margin): the reference's share of the
+cell current's σ fell from 8.5 % to 4.2 %, but the PTAT core's single Q1 (5.0 %) and each cell's own CE (2.2 %)
+remain against 0.16 to 0.18 dB of nominal margin, and the kit gives every npn13G2 instance σ 10 % of area mismatch
+whatever its Nx. The passband still left the window (8.95 dB at ss_hot, 12.39 dB at ff_hot), while start-up under
+mismatch was met (13.6 µs) and the power at tt rose to 55.5 mW. A PTAT core of four and thirty-two units as well
+gave 8.89 / 12.13 dB. Neither was taken: the passband's nominal spread over the corners has to narrow first, and the
+four-unit reference puts a 48 pF capacitor into the drawn row.
 
 **5.2 Start-up under mismatch at ff_cold (open).** One sample of ten settles in 15.97 µs; the supply current is
 the last signal to settle, as the mirror's slow level filter (1.2 MΩ with 9 pF / 8 pF) drifts the reference's
