@@ -104,7 +104,7 @@ the fix or the reason for none, and the test or run that covers it; docs/review.
      - medium
      - Open: an on-chip block whose bottom plate is absorbed in the output half-section, or a stated supply-noise
        limit. The datasheet states the transfer.
-     - an AC run from the supply to the load (not yet a bench)
+     - bench supply (no row bounds it yet)
    * - R3.4
      - The operating point at ff_cold fails for some mismatch samples and with a DC-coupled 1.2 V load, even with
        rshunt.
@@ -115,7 +115,7 @@ the fix or the reason for none, and the test or run that covers it; docs/review.
      - out DC-coupled to 0 V pulls V(c0) to 1.0 V at ss_hot (S21 at 35 GHz 7.6 dB) and the supply to 107 mW at tt.
      - medium
      - The datasheet requires an external DC block, or a termination near the collector level.
-     - sp and op with a DC-coupled load (outside CI)
+     - bench dcload
    * - R3.6
      - At the crossing of a slow HBT and fast passives at 125 °C the cells run at 8.4 mA and r_π pushes the
        divider's corner past 1 GHz: S21 7.96 dB at 1 GHz.

@@ -21,10 +21,12 @@ The table lists the top cell's ports (hw/cdtwa.spice).
 | vcc | 2.25 to 2.75 V | supply; every bench feeds it through 1 nH and 0.2 Ω |
 | gnd | 0 V | ground |
 
-A load DC-coupled to 0 V pulls V(c0) to 1.0 V at ss_hot, where the cascode nears saturation (S21 at 35 GHz falls
-from 9.2 to 7.6 dB), and raises the supply power at tt to 107 mW. The supply also reaches out through the choke: the
-transfer from the supply pin to a 50 Ω load behind the external block is −6.4 dB at 1 MHz, −2.9 dB at 10 MHz and
-−7.8 dB at 100 MHz at tt, so supply noise in that range must be held below the output's noise floor by the
+Two consequences of the DC-coupled output were run with `signoff sim signoff/cdtwa.toml supply dcload --corner
+tt,ss_hot --samples 0`. A 50 Ω load DC-coupled to 0 V (bench dcload) pulls V(c0) to 1.00 V at ss_hot, where the
+cascode nears saturation and the least |S21| from 1 to 35 GHz falls from 9.16 to 7.56 dB, and it raises the supply
+power at tt to 107 mW. The supply also reaches out through the choke (bench supply): from the supply pin to the
+50 Ω load behind the external block the transfer is −6.4 dB at 1 MHz, −2.9 dB at 10 MHz, −7.8 dB at 100 MHz and
+−16.5 dB at 1 GHz at tt, so supply noise in that range must be held below the output's noise floor by the
 application.
 
 ## 2. Operating conditions

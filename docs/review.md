@@ -26,9 +26,9 @@ The table names, for each finding, the row or run that shows it and what it show
 | R2.2 | the output block's plate capacitance exceeds its half-section | row s22 | Cblk removed from the chip; out sits at the collector DC level and every bench has an external 10 nF block |
 | R3.1 | mismatch spreads the passband at the hot corners | rows s21_band_min_mismatch, s21_band_max_mismatch | missed: 8.70 dB at ss_hot, 12.59 dB at ff_hot (signoff/pending) |
 | R3.2 | start-up under mismatch at ff_cold | row startup_mismatch | missed: 15.97 µs in one sample of ten (signoff/pending) |
-| R3.3 | the supply reaches the load without an on-chip block | AC run from the supply to the load, outside CI | −6.4 dB at 1 MHz, −2.9 dB at 10 MHz, −7.8 dB at 100 MHz at tt; stated in the datasheet; open |
+| R3.3 | the supply reaches the load without an on-chip block | bench supply (`signoff sim signoff/cdtwa.toml supply --corner tt`) | −6.4 dB at 1 MHz, −2.9 dB at 10 MHz, −7.8 dB at 100 MHz at tt; stated in the datasheet; open |
 | R3.4 | the operating point fails at ff_cold under some mismatch samples | sp at ff_cold, 10 samples, outside CI | one sample of ten fails; open (signoff/pending) |
-| R3.5 | a DC-coupled load moves the collector level | sp and op with out DC-coupled to 0 V, outside CI | V(c0) 1.0 V at ss_hot, 107 mW at tt; the datasheet requires the external block |
+| R3.5 | a DC-coupled load moves the collector level | bench dcload (`signoff sim signoff/cdtwa.toml dcload --corner tt,ss_hot`) | V(c0) 1.00 V at ss_hot, 107 mW at tt; the datasheet requires the external block |
 | R3.6 | the crossing of a slow HBT and fast passives at 125 °C | `make crossings` | S21 at 1 GHz 7.96 dB; open (signoff/pending) |
 
 ## 2. Terminations in rsil and rppd (DR11)
