@@ -68,7 +68,7 @@ Run the tests (known answers of the RF measurement code, then the whole sign-off
 | folder | contents |
 |---|---|
 | hw/ | leaves in xschem (gain_cell, bias_mirror, base_line, collector_line, ptat_bias, cascode_bias), gain_row and the top cdtwa in SPICE, the spiral model |
-| bench/ | ngspice decks: sp, noise, swing, power, function, startup, dcop, and the loop fixture |
+| bench/ | ngspice decks: sp, noise, swing, power, function, startup, dcop, supply, dcload, and the loop fixture |
 | rf/ | S-parameter, noise-figure, settling and loop-gain measurements (numpy, scikit-rf) |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | known-answer tests; cases/ holds their inputs, faults/ the planted faults |
