@@ -1,4 +1,4 @@
-* cdtwa supply-to-output transfer, supply ripple through the lead to the load
+* cdtwa supply-to-output transfer: ripple on vcc seen at the 50 ohm load
 * ==============================================================================
 * supply.spice  --  ripple on vcc seen at the 50 ohm load
 * ==============================================================================
