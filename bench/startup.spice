@@ -19,7 +19,8 @@ cblock  out   outx  10n
 rload   outx  0     50
 
 .control
-tran 20n 24u 0 50n
+* Run well past the ramp: at ff_cold the supply current still creeps for tens of us.
+tran 20n 80u 0 200n
 let isupply = -i(vsup)
 wrdata startup.txt v(xdut.xrow.vb) v(xdut.vcas) v(xdut.xrow.xcell1.x) v(xdut.xrow.xcell2.x) v(xdut.xrow.xcell3.x) v(xdut.xrow.xcell4.x) v(xdut.c0) isupply
 .endc

@@ -95,7 +95,8 @@ the fix or the reason for none, and the test or run that covers it; docs/review.
      - Open: a reference averaged over several devices. Listed in signoff/pending.
      - rows s21_band_min_mismatch, s21_band_max_mismatch (ss_hot, ff_hot, 10 samples)
    * - R3.2
-     - At ff_cold one mismatch sample settles in 15.97 µs against 15 µs; the supply current settles last.
+     - At ff_cold one mismatch sample settles in 15.97 µs against 15 µs; the supply current settles last. Run
+       to 80 µs, every sample and the nominal corner miss (27.5-38.2 µs and 33.5 µs).
      - medium
      - Open: a faster or better-preset level filter in the mirror. Listed in signoff/pending.
      - row startup_mismatch (ff_cold, 10 samples)

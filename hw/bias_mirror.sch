@@ -22,7 +22,7 @@ C {lab_pin.sym} -280 -630 0 1 {name=l1 lab=iref}
 C {lab_pin.sym} -320 -600 0 0 {name=l2 lab=base}
 C {lab_pin.sym} -280 -570 0 1 {name=l3 lab=gnd}
 C {lab_pin.sym} -280 -600 0 1 {name=l4 lab=gnd}
-T {a quarter of a cell CE, same density} -360 -550 0 0 0.2 0.2 {}
+T {Nx = 1: over twice a cell CE density, so r_e weighs more} -360 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 20 -600 0 0 {name=R1 w=0.5u l=29.2u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 -630 0 1 {name=l5 lab=vb}
 C {lab_pin.sym} 20 -570 0 1 {name=l6 lab=feed1}
@@ -121,7 +121,7 @@ C {lab_pin.sym} 3240 -350 0 1 {name=l57 lab=vcc}
 C {lab_pin.sym} 3200 -320 0 0 {name=l58 lab=amp_out}
 C {lab_pin.sym} 3240 -290 0 1 {name=l59 lab=vb}
 C {lab_pin.sym} 3240 -320 0 1 {name=l60 lab=vcc}
-T {wide: 170 uA at 0.2 V Vsd (ss_hot)} 3160 -270 0 0 0.2 0.2 {}
+T {wide: 170 uA of base current at low Vsd} 3160 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3220 -40 0 0 {name=M7 l=4u w=15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3240 -70 0 1 {name=l61 lab=vb}
 C {lab_pin.sym} 3200 -40 0 0 {name=l62 lab=bias}

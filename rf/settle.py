@@ -12,6 +12,10 @@ from rf.common import MeasurementError, check_increasing, read_table, report, ru
 # A run must last this many times the settling time found, or the tail proves nothing.
 MARGIN = 1.2
 
+# Over the last quarter of the run a signal may move by at most this share of the band;
+# a slow creep would otherwise pass as settled, its last value being no final value.
+TAIL_SHARE = 0.25
+
 
 def split_columns(table, names, path):
     """Time and one column per signal from wrdata's layout, a time column before each
@@ -28,6 +32,16 @@ def split_columns(table, names, path):
     if time[0] < 0:
         raise MeasurementError(f"{path} starts at negative time")
     return time, table[:, 1::2]
+
+
+def check_tail(time, signal, band):
+    """Fail if the signal still creeps over the last quarter of the run."""
+    tail = signal[time >= time[0] + 0.75 * (time[-1] - time[0])]
+    moved = (np.max(tail) - np.min(tail)) / abs(signal[-1])
+    if moved > TAIL_SHARE * band:
+        raise MeasurementError(f"it still moves by {100 * moved:.3g} % of its last value over the last quarter "
+                               f"of the run, more than {100 * TAIL_SHARE * band:.3g} %: the run is too short "
+                               "to know its final value")
 
 
 def settle_time(time, signal, band):
@@ -68,6 +82,7 @@ def main(arguments):
     for name, signal in zip(names, signals.T):
         try:
             figures.append((f"settle_{name}_us", settle_time(time, signal, options.band) * 1e6))
+            check_tail(time, signal, options.band)
         except MeasurementError as error:
             raise MeasurementError(f"{name}: {error}") from None
 

@@ -77,6 +77,21 @@ def test_run_too_short(tmp_path):
     assert_fails(settle(write(tmp_path / "short.txt", time, glitched(time)), "glitch"), "too short")
 
 
+def test_creeping_tail(tmp_path):
+    # a fast step, then a 6 % creep with a 20 us time constant; at 24 us it still moves 0.63 % over the last
+    # quarter, and its last value (1.042) is not its final one (1.06)
+    def creeping(time):
+        return first_order(time) * (1 + 0.06 * (1 - np.exp(-time / 20e-6)))
+
+    time = np.linspace(0, 24e-6, 2401)
+    assert_fails(settle(write(tmp_path / "creep.txt", time, creeping(time)), "creep"), "still moves")
+
+    # run long enough, it settles into 2 % of 1.06 where 0.06 exp(-t / 20 us) = 0.0212
+    time = np.linspace(0, 200e-6, 20001)
+    expected = 20e-6 * math.log(0.06 / 0.0212) * 1e6
+    assert figure(settle(write(tmp_path / "long.txt", time, creeping(time)), "creep"), "settle_us") == pytest.approx(expected, rel=0.02)
+
+
 def test_missing_column(tmp_path):
     path = write(tmp_path / "two.txt", TIME, first_order(TIME), glitched(TIME))
     assert_fails(settle(path, "step,glitch,supply"), "columns")

@@ -37,13 +37,13 @@ extracted yet, and the model rows have no bench yet.
 | largest npn13G2 Vce, 0 dBm out, 2.75 V | ≤ 1.5 V | 1.36 V | ff, -40 °C | met |
 | supply power | ≤ 80 mW | 45.9 mW | tt | met |
 | transient gain, -20 dBm at 10 GHz after power-up | ≥ 9 dB | 9.82 dB | ff_cold | met |
-| start-up settling from a 10 µs ramp | ≤ 15 µs | 13.9 µs | ff_cold | met |
+| start-up settling from a 10 µs ramp | ≤ 15 µs | 33.5 µs | ff_cold | missed |
 | bias loop phase margin | ≥ 45° | 72.6° | ff_cold | met |
 | S21 at 1 GHz, 10 mismatch samples | 9 to 12 dB | 10.18 / 11.47 dB | tt | met |
 | least / largest S21, 1-35 GHz (own rows) | 9 to 12 dB | 9.16 / 11.82 dB | ss_hot / ff_hot | met |
 | flatness, 1-35 GHz (own row) | ≤ 3 dB | 1.94 dB | ss_hot | met |
 | least / largest S21, 1-35 GHz, 10 mismatch samples (own rows) | 9 to 12 dB | 8.70 / 12.59 dB | ss_hot / ff_hot | missed |
-| start-up settling, 10 mismatch samples (own row) | ≤ 15 µs | 15.97 µs | ff_cold | missed |
+| start-up settling, 10 mismatch samples (own row) | ≤ 15 µs | 38.2 µs | ff_cold | missed |
 | model against transistors at 20 GHz | ≤ 0.7 dB | | | not built |
 
 What is not met or not built yet is listed in signoff/pending, which CI prints. The datasheet is docs/datasheet.md;

@@ -64,7 +64,7 @@ function startup loop --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` (th
 | NF at 20 GHz, from .noise (dB) | ≤ 9 | 5.15 | 4.70 | 6.60 | 4.20 | 5.90 |
 | supply power (mW) | ≤ 80 at tt | 45.9 | 31.0 | 63.4 | 31.7 | 71.3 |
 | transient gain, -20 dBm at 10 GHz (dB) | ≥ 9 | 10.51 | 10.16 | 10.23 | 9.82 | 10.70 |
-| start-up settling (µs) | ≤ 15 | 10.3 | 10.5 | 11.8 | 13.9 | 10.4 |
+| start-up settling (µs) | ≤ 15 | 10.2 | 10.4 | 11.8 | 33.5 | 10.3 |
 | least bias loop phase margin (°) | ≥ 45 | 76.0 | 77.9 | 77.0 | 72.6 | 73.9 |
 | cell current (mA) | | 4.20 | 3.16 | 6.52 | 2.63 | 5.91 |
 
@@ -73,14 +73,13 @@ Device stress is judged at 2.75 V and both temperature ends, with a 0 dBm output
 
 Over ten fixed-seed mismatch samples (`signoff run signoff/cdtwa.toml`), S21 at 1 GHz spans 10.18 to 11.47 dB at tt
 (σ 0.40 dB). The single Nx = 1 reference's mismatch spreads the cell current by σ 7 to 11 %, so at the hot corners
-the passband leaves the window in some samples, and at ff_cold one sample settles late; the table gives the worst
-sample.
+the passband leaves the window in some samples; the table gives the worst sample.
 
 | figure | limit | corner | range over 10 samples | status |
 |---|---|---|---|---|
 | least S21, 1-35 GHz (dB) | ≥ 9 | ss_hot, ff_hot | 8.70 to 11.35 | missed in 1 of 20 |
 | largest S21, 1-35 GHz (dB) | ≤ 12 | ss_hot, ff_hot | 10.54 to 12.59 | missed in 6 of 20 |
-| start-up settling (µs) | ≤ 15 | ff_cold | 12.99 to 15.97 | missed in 1 of 10 |
+| start-up settling (µs) | ≤ 15 | ff_cold | 27.5 to 38.2 | missed in 10 of 10 |
 
 ## 4. Typical performance
 
@@ -150,7 +149,7 @@ The table lists what was run and what was not.
 
 | item | state |
 |---|---|
-| every locked row of the specification but the model's, five corners, schematic | run by `signoff run signoff/cdtwa.toml`; all met |
+| every locked row of the specification but the model's, five corners, schematic | run by `signoff run signoff/cdtwa.toml`; all met but start-up at ff_cold (33.5 µs) |
 | passband 9 to 12 dB and flatness from 1 to 35 GHz (own rows) | run; met at the five corners |
 | S21 at 1 GHz over 10 mismatch samples | run at tt; met |
 | passband and start-up over 10 mismatch samples | run at ss_hot, ff_hot (passband) and ff_cold (start-up); missed in some samples (section 3) |

@@ -82,7 +82,7 @@ ioff rises faster than temperature.
 
 **4.4 Lower cell current raised V(c0) at ff_cold.** The CE reached 1.49 V with a 0 dBm output and start-up took
 17 µs, as the mirror's slow level filter drifted the reference's self-heating. icas went from 10 to 6 µA, which
-lowers vcas by 0.12 V: 1.36 V and 13.9 µs.
+lowers vcas by 0.12 V: 1.36 V and 13.9 µs (as the 24 µs bench judged it; see 6.1).
 
 **4.5 The choke cost 0.6 dB at 20 GHz.** Liso resonated in series with the choke's 25 fF end capacitance. Rdc now
 sits between the choke and Liso, Liso is 4 nH and the resistor across it 400 Ω.
@@ -105,11 +105,12 @@ return /4, C1 48 pF, the PTAT op-amp's Miller capacitor 3.9 pF to hold its margi
 cell current's σ fell from 8.5 % to 4.2 %, but the PTAT core's single Q1 (5.0 %) and each cell's own CE (2.2 %)
 remain against 0.16 to 0.18 dB of nominal margin, and the kit gives every npn13G2 instance σ 10 % of area mismatch
 whatever its Nx. The passband still left the window (8.95 dB at ss_hot, 12.39 dB at ff_hot), while start-up under
-mismatch was met (13.6 µs) and the power at tt rose to 55.5 mW. A PTAT core of four and thirty-two units as well
+mismatch was met on the 24 µs bench (13.6 µs; see 6.1) and the power at tt rose to 55.5 mW. A PTAT core of four and thirty-two units as well
 gave 8.89 / 12.13 dB. Neither was taken: the passband's nominal spread over the corners has to narrow first, and the
 four-unit reference puts a 48 pF capacitor into the drawn row.
 
-**5.2 Start-up under mismatch at ff_cold (open).** One sample of ten settles in 15.97 µs; the supply current is
+**5.2 Start-up under mismatch at ff_cold (open).** On the 24 µs bench one sample of ten settled in 15.97 µs; run to
+80 µs all ten take 27.5 to 38.2 µs (6.1); the supply current is
 the last signal to settle, as the mirror's slow level filter (1.2 MΩ with 9 pF / 8 pF) drifts the reference's
 self-heating at ff_cold's low cell current.
 
@@ -119,4 +120,16 @@ self-heating at ff_cold's low cell current.
 **5.4 Operating point at ff_cold (open).** With all mismatch, sample 1 of sp at ff_cold fails in gmin stepping,
 source stepping and the transient fallback, though the same sample starts correctly from the supply ramp. Nodesets
 on vb, ioff, c0 and vcas made it converge; they are not applied yet.
+
+## 6. Measurement
+
+**6.1 The start-up bench judged a creeping value as final (start-up open).** The bench ran to 24 µs and took the
+last sample as the final value. At ff_cold the cells' current keeps creeping for tens of µs after the ramp (the
+supply current goes from 11.16 mA at 12 µs to 11.94 mA at 80 µs), while every net moves by less than 2 %, since
+sub-millivolt base steps at -40 °C move the current by several per cent. Judged against the value at 24 µs it
+settled in 13.9 µs; judged against the true final value it takes 33.5 µs. The bench now runs to 80 µs, and rf.settle
+fails a signal that still moves by more than a quarter of the band over the last quarter of the run. The mirror's
+level filter (1.2 MΩ with 9 pF / 8 pF, about 20 µs) is the likely cause; halving and quartering its resistor moved
+the miss to other corners (28.7 µs at ff_cold, or 24.2 µs at ss_cold) and broke the loop bench's operating point at
+ff_cold, so the filter stands and the row is listed.
 

@@ -20,12 +20,12 @@ The table names, for each finding, the row or run that shows it and what it show
 | DR7 | μ at 0.1 GHz falls below 1.05 | row mu; sp prints mu_0g1 | μ(0.1 GHz) ≥ 4.07 at every corner; the on-chip Cblk is gone (R2.2), the external block is in every bench |
 | DR8 | μ at 100 GHz falls below 1.05 | row mu; sp prints mu_100g | f_B ≈ 127 GHz; μ(100 GHz) ≥ 2.18 at every corner without a loss network |
 | DR9 | the decoupling resonates with the supply lead | rows s11, s22, s21_1g with the 1 nH + 0.2 Ω lead in every bench | 40 pF with 5 Ω in series; S11 ≤ −18.8 dB and S22 ≤ −17.2 dB from 1 to 30 GHz |
-| DR10 | three measurements can't be made on the flat extracted row | bench startup judges nets (vb, vcas, four bases, c0) and the supply current; figure names as the lock reads them | settle 10.3 to 13.9 µs; the model bench is not built yet (signoff/pending) |
+| DR10 | three measurements can't be made on the flat extracted row | bench startup judges nets (vb, vcas, four bases, c0) and the supply current; figure names as the lock reads them | settle 10.2 to 11.8 µs, but 33.5 µs at ff_cold, where the cells' current creeps for tens of µs (signoff/pending); the model bench is not built yet |
 | DR11 | rsil terminations tilt the response by ±3.4 dB | `make rsil-study` beside `make review-run` | see section 2: with rsil the bandwidth at ss_hot is 23.0 GHz |
 | R2.1 | the HBT's input resistance puts the divider's corner near 1 GHz | rows s21_flat, s21_band_min, s21_band_max (own) | Cdiv with a pad to gnd (now 67 fF and 20 fF); flatness ≤ 1.94 dB; S21 within 9.16 to 11.82 dB from 1 to 35 GHz at every corner |
 | R2.2 | the output block's plate capacitance exceeds its half-section | row s22 | Cblk removed from the chip; out sits at the collector DC level and every bench has an external 10 nF block |
 | R3.1 | mismatch spreads the passband at the hot corners | rows s21_band_min_mismatch, s21_band_max_mismatch | missed: 8.70 dB at ss_hot, 12.59 dB at ff_hot (signoff/pending) |
-| R3.2 | start-up under mismatch at ff_cold | row startup_mismatch | missed: 15.97 µs in one sample of ten (signoff/pending) |
+| R3.2 | start-up under mismatch at ff_cold | row startup_mismatch | missed: 27.5 to 38.2 µs in all ten samples once the bench ran long enough (signoff/pending) |
 | R3.3 | the supply reaches the load without an on-chip block | bench supply (`signoff sim signoff/cdtwa.toml supply --corner tt`) | −6.4 dB at 1 MHz, −2.9 dB at 10 MHz, −7.8 dB at 100 MHz at tt; stated in the datasheet; open |
 | R3.4 | the operating point fails at ff_cold under some mismatch samples | sp at ff_cold, 10 samples, outside CI | one sample of ten fails; open (signoff/pending) |
 | R3.5 | a DC-coupled load moves the collector level | bench dcload (`signoff sim signoff/cdtwa.toml dcload --corner tt,ss_hot`) | V(c0) 1.00 V at ss_hot, 107 mW at tt; the datasheet requires the external block |
