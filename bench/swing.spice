@@ -35,44 +35,98 @@ if @q.xdut.xrow.xcell1.xq1.qnpn13g2[ic] < 0.5m
   echo Error: the bias did not start, cell 1 carries less than 0.5 mA
 end
 
-* source amplitudes for 0.316 V peak (0 dBm) across the 50 ohm load
+* first guesses from the small-signal gain: 0.3162 V peak is 0 dBm in 50 ohm
 ac lin 1 1e9 1e9
 let amp = 0.3162/mag(v(outx))
 set amp1 = $&amp
 ac lin 1 20e9 20e9
 let amp = 0.3162/mag(v(outx))
 set amp2 = $&amp
-echo source peak amplitudes $amp1 V at 1 GHz and $amp2 V at 20 GHz
 
 set vce_top = 0
 
-* 1 GHz: two periods after one to settle
-alter @vtone1[sin] = [ 0 $amp1 1e9 ]
-tran 1p 3n 0 10p
-meas tran out1_pp pp v(outx) from=1n to=3n
+* ------------------------------------------------------------------------------
+* 1 GHz: settle for 28 periods, then two windows of 4 periods
+* ------------------------------------------------------------------------------
+* The tone is scaled until the fundamental across the load is within 0.05 dB of
+* 0 dBm; the two windows must agree within 0.05 dB, or the output is still moving.
+repeat 6
+  alter @vtone1[sin] = [ 0 $amp1 1e9 ]
+  tran 2p 36n 0 2p
+  let cosine = v(outx)*cos(2*pi*1e9*time)
+  let sine = v(outx)*sin(2*pi*1e9*time)
+  meas tran c_late integ cosine from=32n to=36n
+  meas tran s_late integ sine from=32n to=36n
+  meas tran c_early integ cosine from=28n to=32n
+  meas tran s_early integ sine from=28n to=32n
+  let out1_dbm = 20*log10(sqrt(c_late^2 + s_late^2)/2n/0.31623)
+  let drift1_db = out1_dbm - 20*log10(sqrt(c_early^2 + s_early^2)/2n/0.31623)
+  set out1 = $&out1_dbm
+  set drift1 = $&drift1_db
+  if abs(out1_dbm) < 0.05
+    break
+  end
+  let amp = $amp1*10^(-out1_dbm/20)
+  set amp1 = $&amp
+end
+if abs(out1_dbm) > 0.1
+  echo Error: the 1 GHz tone did not reach 0 dBm out within 0.1 dB
+end
+if abs(drift1_db) > 0.05
+  echo Error: the 1 GHz output still moves between its last two windows
+end
 foreach vce_expr $stack
   let vce_now = $vce_expr
-  meas tran vce max vce_now from=1n to=3n
+  meas tran vce max vce_now from=28n to=36n
   if vce > $vce_top
     set vce_top = $&vce
   end
 end
 
-* 20 GHz: ten periods after half a nanosecond
+* ------------------------------------------------------------------------------
+* 20 GHz: settle for 60 periods, then two windows of 10 periods
+* ------------------------------------------------------------------------------
 alter @vtone1[sin] = [ 0 0 1e9 ]
-alter @vtone2[sin] = [ 0 $amp2 20e9 ]
-tran 0.1p 1n 0 1p
-meas tran out20_pp pp v(outx) from=0.5n to=1n
+repeat 6
+  alter @vtone2[sin] = [ 0 $amp2 20e9 ]
+  tran 0.25p 4n 0 0.25p
+  let cosine = v(outx)*cos(2*pi*20e9*time)
+  let sine = v(outx)*sin(2*pi*20e9*time)
+  meas tran c_late integ cosine from=3.5n to=4n
+  meas tran s_late integ sine from=3.5n to=4n
+  meas tran c_early integ cosine from=3n to=3.5n
+  meas tran s_early integ sine from=3n to=3.5n
+  let out20_dbm = 20*log10(sqrt(c_late^2 + s_late^2)/0.25n/0.31623)
+  let drift20_db = out20_dbm - 20*log10(sqrt(c_early^2 + s_early^2)/0.25n/0.31623)
+  set out20 = $&out20_dbm
+  set drift20 = $&drift20_db
+  if abs(out20_dbm) < 0.05
+    break
+  end
+  let amp = $amp2*10^(-out20_dbm/20)
+  set amp2 = $&amp
+end
+if abs(out20_dbm) > 0.1
+  echo Error: the 20 GHz tone did not reach 0 dBm out within 0.1 dB
+end
+if abs(drift20_db) > 0.05
+  echo Error: the 20 GHz output still moves between its last two windows
+end
 foreach vce_expr $stack
   let vce_now = $vce_expr
-  meas tran vce max vce_now from=0.5n to=1n
+  meas tran vce max vce_now from=3n to=4n
   if vce > $vce_top
     set vce_top = $&vce
   end
 end
 
+echo source peak amplitudes $amp1 V at 1 GHz and $amp2 V at 20 GHz
+let out1_dbm = $out1
+let drift1_db = $drift1
+let out20_dbm = $out20
+let drift20_db = $drift20
 let vce_max_v = $vce_top
-print vce_max_v
+print out1_dbm drift1_db out20_dbm drift20_db vce_max_v
 .endc
 
 .end
