@@ -80,10 +80,10 @@ crossings: netlists
 	signoff sim studies/crossings.toml sp noise dcop function startup loop swing --corner $(CROSSINGS) \
 	    --samples 0 | tee build/crossings.log
 
-# Datasheet figures; docs/plots.py writes docs/sparams.png and docs/noise.png
+# Datasheet figures; doc/plots.py writes doc/sparams.png and doc/noise.png
 plots: netlists
 	signoff sim $(CONFIG) sp noise --corner $(CORNERS) --samples 0
-	$(PYTHON) docs/plots.py
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

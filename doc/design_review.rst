@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
 and read a second time once the first circuit was planned (R2). Its two later departures, the output without an
 on-chip DC block and the bias that tracks the HBT's emitter resistance, were reviewed the same way on the simulated
 circuit (R3). Each case that held changed the plan or stands open. The table gives the failing case, its severity,
-the fix or the reason for none, and the test or run that covers it; docs/review.md gives the results.
+the fix or the reason for none, and the test or run that covers it; doc/review.md gives the results.
 
 .. list-table::
    :header-rows: 1

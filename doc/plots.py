@@ -1,7 +1,7 @@
 # ==============================================================================
-# docs/plots.py  --  datasheet figures from the corner runs
+# doc/plots.py  --  datasheet figures from the corner runs
 # ==============================================================================
-"""Writes docs/sparams.png and docs/noise.png from the runs of `make plots`."""
+"""Writes doc/sparams.png and doc/noise.png from the runs of `make plots`."""
 
 import sys
 from pathlib import Path
@@ -26,7 +26,7 @@ SOURCE_OHMS = 50.0
 def run_file(bench, corner, name):
     path = RUNS / bench / corner / name
     if not path.is_file():
-        sys.exit(f"docs/plots.py: {path} is missing; run `make plots`")
+        sys.exit(f"doc/plots.py: {path} is missing; run `make plots`")
     return path
 
 
@@ -65,5 +65,5 @@ def noise(target):
 
 
 if __name__ == "__main__":
-    sparams(ROOT / "docs/sparams.png")
-    noise(ROOT / "docs/noise.png")
+    sparams(ROOT / "doc/sparams.png")
+    noise(ROOT / "doc/noise.png")

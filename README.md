@@ -46,8 +46,8 @@ extracted yet, and the model rows have no bench yet.
 | start-up settling, 10 mismatch samples (own row) | ≤ 15 µs | 38.2 µs | ff_cold | missed |
 | model against transistors at 20 GHz | ≤ 0.7 dB | | | not built |
 
-What is not met or not built yet is listed in signoff/pending, which CI prints. The datasheet is docs/datasheet.md;
-the review table is docs/review.md; design failures and their fixes are in docs/failures.md.
+What is not met or not built yet is listed in signoff/pending, which CI prints. The datasheet is doc/datasheet.md;
+the review table is doc/review.md; design failures and their fixes are in doc/failures.md.
 
 ## Set-up and tests
 
@@ -72,8 +72,8 @@ Run the tests (known answers of the RF measurement code, then the whole sign-off
 | rf/ | S-parameter, noise-figure, settling and loop-gain measurements (numpy, scikit-rf) |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | known-answer tests; cases/ holds their inputs, faults/ the planted faults |
-| doc/, docs/ | design review, datasheet, review table, failure notes, plots |
+| doc/ | design review, datasheet, review table, failure notes, plots |
 
 Other make targets record runs longer than CI needs: `review-run` (operating point and S-parameters at the five
 corners), `rsil-study` (the lines with rsil terminations at ss_hot and ff_cold), `crossings` (six crossings of the
-specification's ranges, studies/crossings.toml) and `plots` (docs/sparams.png and docs/noise.png).
+specification's ranges, studies/crossings.toml) and `plots` (doc/sparams.png and doc/noise.png).

@@ -12,7 +12,7 @@ The table names, for each finding, the row or run that shows it and what it show
 | id | finding | test or run | result now |
 |---|---|---|---|
 | DR1 | the base feed's DC drop leaves vb no headroom | `make review-run` (dcop: vb_v, vdd_minus_vb_v); rows s21_1g, bw_3db, nf_20g at ss_hot | vdd − vb ≥ 0.93 V at every corner (ss_hot), against 0.4 V; Rfeed is 15 kΩ because β is 167 at ss_hot, not 280; rows met |
-| DR2 | the mirror's reference is over-stressed and runs hotter than the cells | row vce (bench swing counts the reference and every bias npn13G2); row bias_loop_pm (loop mirror); dcop cell currents | vce row met (1.36 V worst); mirror loop 72.6° to 83°; the reference's Vce is not held to the CE's at ff_cold (docs/failures.md 3.7) |
+| DR2 | the mirror's reference is over-stressed and runs hotter than the cells | row vce (bench swing counts the reference and every bias npn13G2); row bias_loop_pm (loop mirror); dcop cell currents | vce row met (1.36 V worst); mirror loop 72.6° to 83°; the reference's Vce is not held to the CE's at ff_cold (doc/failures.md 3.7) |
 | DR3 | a mirror ratio of 15 cannot be drawn | dcop cell currents; row s21_1g | Nx = 1 reference against an Nx = 8 CE at half its density, iref 1.26 mA; cells 4.20 mA at tt, 2.63 to 6.52 mA over the corners by design (r_e tracking); s21_1g met (10.12 to 10.74 dB) |
 | DR4 | vcas cannot be reached by an NMOS follower | row vce at 2.75 V, -40 and 125 °C; dcop vce_ce_min_v, vce_cb_min_v | PMOS-pass regulator; least CE / CB Vce 0.98 / 0.88 V at ss_cold and 0.78 / 0.67 V at ss_hot; vce row met |
 | DR5 | gm_eff of 85 mS cannot be reached | row s21_1g at every corner | M ≈ 0.40 with gm_eff held by the bias; S21 at 1 GHz 10.12 to 10.74 dB |
@@ -61,5 +61,5 @@ The table gives the dcop figures of `make review-run`.
 | Rdc current (mA/µm) | 0.56 | 0.42 | 0.86 | 0.35 | 0.79 |
 | μ at 0.1 / 100 GHz | 4.08 / 2.54 | 4.07 / 2.18 | 4.08 / 2.22 | 4.09 / 3.30 | 4.12 / 3.07 |
 
-The cells no longer follow 5 mA·T/300 K: the bias tracks the HBT's emitter resistance (docs/failures.md, 4.1), so
+The cells no longer follow 5 mA·T/300 K: the bias tracks the HBT's emitter resistance (doc/failures.md, 4.1), so
 the difference column shows the law, not an error.

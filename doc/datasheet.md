@@ -84,7 +84,7 @@ the passband leaves the window in some samples; the table gives the worst sample
 ## 4. Typical performance
 
 Figure 1 shows |S21|, |S11| and |S22| at the five corners, and Figure 2 the noise figure from .noise; both come
-from `make plots` (docs/plots.py, which writes the two PNG files from the runs of bench sp and noise).
+from `make plots` (doc/plots.py, which writes the two PNG files from the runs of bench sp and noise).
 
 ![S-parameters at the five corners](sparams.png)
 
@@ -115,7 +115,7 @@ collector delays matched within 0.05 ps. The spirals are stated at Q = 15 at 20 
 bandwidth barely moved on the first cell (ss_hot bandwidth 95.6 GHz with an ideal bias).
 
 The emitter resistance r_e is about half of a cell's emitter impedance, and the kit's HBT corner moves it by
-×1.27 / ×0.73; with a plain PTAT current the passband left the 9 to 12 dB window at four corners (docs/failures.md,
+×1.27 / ×0.73; with a plain PTAT current the passband left the 9 to 12 dB window at four corners (doc/failures.md,
 section 4). The CE therefore runs at half the current density of the Nx = 1 mirror reference, and ioff lifts the
 reference's base through 45 kΩ of its feed: the cell current then falls where r_e falls and rises where it rises.
 The cell current is 4.20 mA at tt and spans 2.63 mA (ff_cold) to 6.52 mA (ss_hot); it no longer follows
@@ -141,7 +141,7 @@ Amplifiers" (Sec. II, eqs. (3)-(10); Sec. III, Fig. 6). The table below gives ea
 ### 5.4 Terminations
 
 rppd holds the terminations within ±10 % and +170 ppm/K. With rsil (+3100 ppm/K, ±14 %) the bandwidth at ss_hot
-falls to 23.0 GHz and the flatness reaches 4.6 dB (`make rsil-study`; docs/review.md, section 2).
+falls to 23.0 GHz and the flatness reaches 4.6 dB (`make rsil-study`; doc/review.md, section 2).
 
 ## 6. Verification status
 
@@ -153,7 +153,7 @@ The table lists what was run and what was not.
 | passband 9 to 12 dB and flatness from 1 to 35 GHz (own rows) | run; met at the five corners |
 | S21 at 1 GHz over 10 mismatch samples | run at tt; met |
 | passband and start-up over 10 mismatch samples | run at ss_hot, ff_hot (passband) and ff_cold (start-up); missed in some samples (section 3) |
-| supply-to-output transfer, DC-coupled loads, operating point under mismatch at ff_cold | run once outside CI; stated in section 1 and docs/review.md; no bench yet |
+| supply-to-output transfer, DC-coupled loads, operating point under mismatch at ff_cold | run once outside CI; stated in section 1 and doc/review.md; no bench yet |
 | planted circuit fault (iref mirror doubled) | caught by the power row |
 | gain_row layout, DRC, LVS, extraction | not done |
 | Verilog-A model, model agreement, group delay and P1dB on the model | not done |
