@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {----------------------------------------------------------------
-bias_mirror.sch  Vce-matched reference mirror driving vb
+bias_mirror.sch  reference mirror at a set Vce, driving vb
 ----------------------------------------------------------------} -640 -1000 0 0 0.4 0.4 {}
 C {iopin.sym} -600 -880 0 0 {name=p1 lab=iref}
 C {iopin.sym} -600 -840 0 0 {name=p2 lab=vb}
@@ -14,7 +14,7 @@ C {iopin.sym} -600 -760 0 0 {name=p4 lab=vcc}
 C {iopin.sym} -600 -720 0 0 {name=p5 lab=gnd}
 C {iopin.sym} -600 -680 0 0 {name=p6 lab=ioff}
 T {reference} -340 -700 0 0 0.5 0.5 {}
-T {level replica} 620 -700 0 0 0.5 0.5 {}
+T {level target} 620 -700 0 0 0.5 0.5 {}
 T {op-amp} 1580 -700 0 0 0.5 0.5 {}
 T {output} 3180 -700 0 0 0.5 0.5 {}
 C {sg13g2_pr/npn13G2.sym} -300 -600 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
@@ -44,28 +44,19 @@ C {sg13g2_pr/cap_cmim.sym} -300 -320 0 0 {name=C1 model=cap_cmim w=89u l=89u m=1
 C {lab_pin.sym} -300 -350 0 1 {name=l13 lab=iref}
 C {lab_pin.sym} -300 -290 0 1 {name=l14 lab=base}
 T {12 pF: loop integrator, free of beta} -360 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 660 -600 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 680 -630 0 1 {name=l15 lab=vcas}
-C {lab_pin.sym} 640 -600 0 0 {name=l16 lab=vcas}
-C {lab_pin.sym} 680 -570 0 1 {name=l17 lab=level}
-C {lab_pin.sym} 680 -600 0 1 {name=l18 lab=gnd}
-T {replica CB Vbe, Vce = Vbe} 600 -550 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 660 -320 0 0 {name=R5 w=0.5u l=46.4u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 660 -350 0 1 {name=l19 lab=level}
-C {lab_pin.sym} 660 -290 0 1 {name=l20 lab=gnd}
-T {24k: 50 uA replica current} 600 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 980 -320 0 0 {name=R6 w=0.5u l=2335u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 980 -350 0 1 {name=l21 lab=level}
-C {lab_pin.sym} 980 -290 0 1 {name=l22 lab=level_filtered}
-T {1.2M: level path slower than the loop} 920 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 980 -40 0 0 {name=C2 model=cap_cmim w=77.5u l=77.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 980 -70 0 1 {name=l23 lab=level_filtered}
-C {lab_pin.sym} 980 -10 0 1 {name=l24 lab=gnd}
-T {9 pF: with C3 presets 0.47 vcc} 920 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 -40 0 0 {name=C3 model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 -70 0 1 {name=l25 lab=level_filtered}
-C {lab_pin.sym} 1300 -10 0 1 {name=l26 lab=vcc}
-T {8 pF: ratio of C2 sets the preset} 1240 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 660 -600 0 0 {name=R12 w=1u l=76u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 660 -630 0 1 {name=l15 lab=vcc}
+C {lab_pin.sym} 660 -570 0 1 {name=l16 lab=level}
+T {R12, R13: level = 0.472 vcc, no path from c0;
+within 0.09 V of the old vcas - Vbe target} 600 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 660 -320 0 0 {name=R13 w=1u l=68u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 660 -350 0 1 {name=l17 lab=level}
+C {lab_pin.sym} 660 -290 0 1 {name=l18 lab=gnd}
+T {94k: 12 uA divider, ratio matched} 600 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 980 -320 0 0 {name=C5 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {lab_pin.sym} 980 -350 0 1 {name=l19 lab=level}
+C {lab_pin.sym} 980 -290 0 1 {name=l20 lab=gnd}
+T {1.9 pF: supply ripple, 0.1 us} 920 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1620 -600 0 0 {name=R7 w=0.5u l=619u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1620 -630 0 1 {name=l27 lab=vcc}
 C {lab_pin.sym} 1620 -570 0 1 {name=l28 lab=bias}
@@ -78,7 +69,7 @@ C {lab_pin.sym} 1640 -320 0 1 {name=l32 lab=gnd}
 T {bias diode} 1560 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1940 -320 0 0 {name=M2 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1960 -350 0 1 {name=l33 lab=vcc}
-C {lab_pin.sym} 1920 -320 0 0 {name=l34 lab=level_filtered}
+C {lab_pin.sym} 1920 -320 0 0 {name=l34 lab=level}
 C {lab_pin.sym} 1960 -290 0 1 {name=l35 lab=source1}
 C {lab_pin.sym} 1960 -320 0 1 {name=l36 lab=gnd}
 T {pair, weak inversion} 1880 -270 0 0 0.2 0.2 {}
