@@ -9,7 +9,7 @@ CORNERS  := tt,ss_cold,ss_hot,ff_cold,ff_hot
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 
-.PHONY: all setup netlists sim test pytest signoff review-run rsil-study crossings plots clean
+.PHONY: all setup netlists sim test pytest signoff review-run rsil-study crossings plots clean mismatch-groups
 
 all: netlists
 
@@ -87,3 +87,13 @@ plots: netlists
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Cell-current spread by device group, one group's mismatch at a time
+# ------------------------------------------------------------------------------
+MM_CORNER  ?= ff_hot
+MM_SAMPLES ?= 10
+
+mismatch-groups: netlists
+	$(PYTHON) studies/mismatch_groups.py --corner $(MM_CORNER) --samples $(MM_SAMPLES) -j 3 \
+	    --out build/mismatch_groups.md
