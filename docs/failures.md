@@ -133,3 +133,38 @@ level filter (1.2 MΩ with 9 pF / 8 pF, about 20 µs) is the likely cause; halvi
 the miss to other corners (28.7 µs at ff_cold, or 24.2 µs at ss_cold) and broke the loop bench's operating point at
 ff_cold, so the filter stands and the row is listed.
 
+
+## 7. Bias, revision 2
+
+**7.1 The level path's positive loop (start-up fixed).** Removing the 1.2 MΩ filter alone (level straight to the
+op-amp) made the mirror oscillate: at tt vb still moved by 37 % over the last 20 µs of the 80 µs bench, and ff_cold
+aborted. Taking vcas from a share of vcc (not c0) with a PTAT sink, and keeping the mirror's target at vcas − Vbe,
+started in 10.8 to 12.1 µs, but the cascode loop's return ratio then turned by +360° between 25 kHz and 10 MHz: with
+the cascode op-amp's output held, vcas → level → mirror → cells → CB base current → vcas is a positive loop, so the
+open loop had a right-half-plane pole. The fix that stands gives the mirror's target no path from vcas or c0: a
+rhigh divider holds it at 0.472 vcc (R12, R13), within 0.09 V of the old vcas − Vbe target at the five corners.
+The reference's Vce follows its target only loosely anyway (the op-amp's input error, note 3.7, is −0.35 to +0.08 V),
+and the cell currents moved by at most 1.0 % (ff_cold); the passband at the corners is unchanged (9.16 to 11.82 dB).
+Start-up 10.3 to 11.7 µs at the five corners, 11.5 to 11.8 µs over the ten ff_cold samples; every loop ≥ 69.8°.
+
+**7.2 'The temperature limiting function received NaN' (cause found, not mended in the circuit).** It is printed
+by ngspice's self-heating limiter for the kit's npn13G2 on a Newton iterate, not by a fault of this circuit: a lone
+npn13G2 with 100 kΩ from 2.5 V to its base and 1 kΩ to its collector prints it (with 1 MΩ it does not); a nodeset on
+the base, or going straight to gmin stepping (`noopiter`), leaves it. The limiter zeroes only the first NaN of a
+run; a later one propagates. That is how sample 3 of sp at ff_cold (all mismatch) fails: gmin stepping, source
+stepping and the transient fallback all end on NaN node voltages, while the same sample starts from the supply ramp.
+Switching off self-heating on any one group (cells' CB, the reference, the PTAT core) lets it converge, so no
+single device is at fault. A nodeset of vb = 0.9 V inside bias_mirror converged it only through the transient
+fallback; it is not applied. `rshunt=1e12` stays.
+
+**7.3 A PTAT core of four and thirty-two units.** Q1 as four Nx = 1 instances and the array as thirty-two halves
+the core's share of the cell-current spread, but lowered iref by 1.8 % (the units run at a quarter of the density)
+and the operating point at ff_cold failed without mismatch. Not taken.
+
+**7.4 Matching (open).** `make mismatch-groups` samples one group's mismatch at a time (mm_ok=0 on every other kit
+device) at ff_hot over ten samples. σ of the four cells' mean current: reference HBT 6.2 %, PTAT core 5.0 %, PTAT
+op-amp 1.9 %, each cell's CE 1.4 % (3.6 % for one cell), PTAT output mirrors 0.4 %, feeds 0.15 %, the mirror's
+op-amp 0.0 %, all together 8.7 %. The reference is the largest; its Nx, iref (M3) and feeds set the bias law and were
+not changed, and the kit draws σ 10 % of area per npn13G2 instance whatever its Nx, so only more instances at the
+same density narrow it (note 5.1). With the start-up fix the passband under mismatch reads 8.84 dB (ss_hot) and
+12.39 dB (ff_hot).
