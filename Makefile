@@ -9,7 +9,7 @@ CORNERS  := tt,ss_cold,ss_hot,ff_cold,ff_hot
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 
-.PHONY: all setup netlists sim test pytest signoff review-run rsil-study crossings plots clean
+.PHONY: all setup netlists layout layout-png sim test pytest signoff review-run rsil-study crossings plots clean
 
 all: netlists
 
@@ -35,6 +35,30 @@ build/home/.xschem:
 netlists: $(NETLISTS)
 
 # ------------------------------------------------------------------------------
+# Layout of the drawn core, gain_row
+# ------------------------------------------------------------------------------
+# npn13G2 of Nx > 1 from the kit's KLayout PCell, the row in Magic, then the
+# rppd EXTBlock that Magic leaves out.
+MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_KL ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
+NPN_NX    := 8 4
+
+layout: build/gain_row.gds
+
+build/layout/npn13G2_x%.gds: layout/npn_pcell.py
+	$(PYTHON_KL) layout/npn_pcell.py build/layout $*
+
+build/gain_row.gds: layout/gain_row.tcl layout/extblock.py $(NPN_NX:%=build/layout/npn13G2_x%.gds)
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/gain_row.tcl \
+	    $(CURDIR)/build/layout > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@grep -q '^gain_row: ' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON_KL) layout/extblock.py build/layout/gain_row_magic.gds $@
+
+# The picture in doc/ is committed; the GDS is not.
+layout-png: build/gain_row.gds
+	$(PYTHON_KL) layout/png.py build/gain_row.gds doc/gain_row_layout.png 1600
+
+# ------------------------------------------------------------------------------
 # Main job: S-parameters and noise at typical
 # ------------------------------------------------------------------------------
 sim: netlists
@@ -49,8 +73,9 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG)
+	signoff run signoff/gain_row.toml
 
 # ------------------------------------------------------------------------------
 # Recorded runs, longer than CI
