@@ -63,6 +63,7 @@ set y_ioff     59.0
 set y_base     16.5             ;# reference base to the mirror block
 set y_top      64.0
 set bus_w      1.6
+set tm1_w      2.0              ;# b and c taps: TopMetal1 near its minimum width
 
 # ------------------------------------------------------------------------------
 # Drawing helpers
@@ -173,21 +174,22 @@ load gain_row
 # One gain cell, its tap at x = xc
 # ------------------------------------------------------------------------------
 proc gain_cell {k xc} {
-    global cdiv cpad ccb feed_l rgx_w rgx_l ce_nx cb_nx
+    global cdiv cpad ccb feed_l rgx_w rgx_l ce_nx cb_nx tm1_w
     global y_cdiv y_x y_gnd y_ce y_cb y_rgx y_vcas y_vb y_top bus_w
 
-    # divider: Cdiv on the b tap, Cpad beside it
+    # divider: Cdiv on the b tap, Cpad beside it, x dropped at xx
     mim cdiv$k $xc $y_cdiv $cdiv $cdiv
-    pin b$k metal6 [expr {$xc - 2}] 0 [expr {$xc + 2}] $y_cdiv
-    set xx [expr {$xc + 11.5}]
-    rect metal5 $xc [expr {$y_cdiv - 1.5}] [expr {$xx + 0.8}] [expr {$y_cdiv + 1.5}]
+    pin b$k metal6 [expr {$xc - $tm1_w / 2}] 0 [expr {$xc + $tm1_w / 2}] $y_cdiv
+    set xx [expr {$xc + 8.5}]
+    set xp [expr {$xc + 13.5}]
+    rect metal5 $xc [expr {$y_cdiv - 1}] [expr {$xx + 0.85}] [expr {$y_cdiv + 1}]
     vias 2 6 $xx $y_cdiv
-    mim cpad$k [expr {$xc + 17}] $y_cdiv $cpad $cpad
-    wire metal6 2.0 $xx $y_cdiv [expr {$xc + 17}] $y_cdiv
-    rect metal5 [expr {$xc + 17}] [expr {$y_cdiv - 1}] [expr {$xc + 23}] [expr {$y_cdiv + 1}]
-    vias 4 5 [expr {$xc + 22.5}] $y_cdiv
-    wire metal4 1.0 [expr {$xc + 22.5}] $y_cdiv [expr {$xc + 22.5}] $y_gnd
-    vias 3 4 [expr {$xc + 22.5}] $y_gnd
+    mim cpad$k $xp $y_cdiv $cpad $cpad
+    wire metal6 $tm1_w $xx $y_cdiv $xp $y_cdiv
+    rect metal5 $xp [expr {$y_cdiv - 1}] [expr {$xp + 6}] [expr {$y_cdiv + 1}]
+    vias 4 5 [expr {$xp + 5.5}] $y_cdiv
+    wire metal4 1.0 [expr {$xp + 5.5}] $y_cdiv [expr {$xp + 5.5}] $y_gnd
+    vias 3 4 [expr {$xp + 5.5}] $y_gnd
 
     # CE, centred on the tap, base fed from the divider
     set ce_x [expr {$xc - 0.925 * ($ce_nx - 1)}]
@@ -197,13 +199,13 @@ proc gain_cell {k xc} {
     lassign [npn_span ce$k] bx1 bx2
     npn_tab ce$k b [expr {$bx2 - 3}] [expr {$xx + 0.4}] [expr {$y_ce - 2.5}]
 
-    # feed from vb, beside the base
-    set fx [expr {$xc - 20}]
+    # feed from vb, beside the base: its lower head joins x at once
+    set fx [expr {$xc + 12}]
     lassign [rppd feed$k $fx [expr {$y_x + 1 + $feed_l / 2.0}] 0.5 $feed_l] top bottom
-    wire metal2 0.5 [lindex $bottom 0] [lindex $bottom 1] [lindex $bottom 0] $y_x
-    wire metal2 0.5 [lindex $bottom 0] $y_x $xx $y_x
-    wire metal2 0.5 [lindex $top 0] [lindex $top 1] [lindex $top 0] $y_vb
-    vias 2 3 [lindex $top 0] $y_vb
+    wire metal2 0.5 $fx [lindex $bottom 1] $fx $y_x
+    wire metal2 0.5 $fx $y_x $xx $y_x
+    wire metal2 0.5 $fx [lindex $top 1] $fx $y_vb
+    vias 2 3 $fx $y_vb
 
     # CE emitter to the gnd bus
     rect metal2 [expr {$bx1 - 3}] [expr {$y_ce - 0.6}] $bx1 [expr {$y_ce + 0.6}]
@@ -216,30 +218,33 @@ proc gain_cell {k xc} {
     vias 1 2 $xc [expr {$y_ce + 2.1}]
     rect metal2 [expr {$xc - 0.4}] [expr {$y_ce + 1.8}] [expr {$xc + 0.4}] $y_cb
 
-    # CB base: Rgx to vcas, Ccb to gnd
+    # CB base (cb, dropped at xb): Rgx to vcas, Ccb to gnd
     lassign [npn_span cb$k] cx1 cx2
     npn_tab cb$k b [expr {$cx2 - 1.5}] $cx2 [expr {$y_cb - 2.4}]
-    set rx [expr {$xc + 9}]
-    wire metal1 0.6 [expr {$cx2 - 0.75}] [expr {$y_cb - 2.1}] [expr {$rx + 4}] [expr {$y_cb - 2.1}]
+    set rx [expr {$xc + 6.5}]
+    set xb [expr {$xc + 10.5}]
+    set yb [expr {$y_cb - 2.1}]
+    wire metal1 0.6 [expr {$cx2 - 0.75}] $yb $xb $yb
     lassign [rppd rgx$k $rx $y_rgx $rgx_w $rgx_l] rtop rbottom
-    vias 1 2 [expr {$rx + 4}] [expr {$y_cb - 2.1}]
-    wire metal2 0.6 [expr {$rx + 4}] [expr {$y_cb - 2.1}] [expr {$rx + 4}] [lindex $rbottom 1]
-    wire metal2 0.4 [lindex $rbottom 0] [lindex $rbottom 1] [expr {$rx + 4}] [lindex $rbottom 1]
-    wire metal2 0.6 [lindex $rtop 0] [lindex $rtop 1] [lindex $rtop 0] $y_vcas
-    vias 2 3 [lindex $rtop 0] $y_vcas
-    set ccx [expr {$xc + 19 + $ccb / 2.0}]
+    vias 1 2 $xb $yb
+    wire metal2 0.6 $xb $yb $xb [lindex $rbottom 1]
+    wire metal2 0.4 $rx [lindex $rbottom 1] $xb [lindex $rbottom 1]
+    wire metal2 0.6 $rx [lindex $rtop 1] $rx $y_vcas
+    vias 2 3 $rx $y_vcas
+    set ccx [expr {$xc + 22 + $ccb / 2.0}]
     mim ccb$k $ccx [expr {$y_cb + 3}] $ccb $ccb
-    vias 2 6 [expr {$rx + 4}] [expr {$y_cb - 2.1}]
-    wire metal6 2.0 [expr {$rx + 4}] [expr {$y_cb - 2.1}] $ccx [expr {$y_cb - 2.1}]
-    wire metal6 2.0 $ccx [expr {$y_cb - 2.1}] $ccx [expr {$y_cb + 3}]
-    rect metal5 $ccx [expr {$y_cb + 2}] [expr {$ccx + $ccb / 2.0 + 2.5}] [expr {$y_cb + 4}]
-    vias 3 5 [expr {$ccx + $ccb / 2.0 + 1.5}] [expr {$y_cb + 3}]
-    wire metal3 1.0 [expr {$ccx + $ccb / 2.0 + 1.5}] [expr {$y_cb + 3}] [expr {$ccx + $ccb / 2.0 + 1.5}] $y_gnd
+    vias 2 6 $xb $yb
+    wire metal6 2.0 $xb $yb $ccx $yb
+    wire metal6 2.0 $ccx $yb $ccx [expr {$y_cb + 3}]
+    set xg [expr {$ccx + $ccb / 2.0 + 1.5}]
+    rect metal5 $ccx [expr {$y_cb + 2}] [expr {$xg + 1}] [expr {$y_cb + 4}]
+    vias 3 5 $xg [expr {$y_cb + 3}]
+    wire metal3 1.0 $xg [expr {$y_cb + 3}] $xg $y_gnd
 
     # CB collector up to the c tap on TopMetal1
     npn_tab cb$k c [expr {$xc - 1}] [expr {$xc + 1}] [expr {$y_cb + 4}]
     vias 1 6 $xc [expr {$y_cb + 3.6}]
-    pin c$k metal6 [expr {$xc - 2}] [expr {$y_cb + 3}] [expr {$xc + 2}] $y_top
+    pin c$k metal6 [expr {$xc - $tm1_w / 2}] [expr {$y_cb + 2.75}] [expr {$xc + $tm1_w / 2}] $y_top
 
     # probe labels (xcellK.x, xcellK.mid)
     box $xx $y_x $xx $y_x
@@ -275,8 +280,8 @@ proc dummy {inst x} {
     rect metal1 [expr {$x - 0.975}] [expr {$y_ce - 1.26}] [expr {$x + 0.975}] [expr {$y_ce + 1.46}]
     vias 2 3 $x $y_ce
 }
-dummy qdummy1 [expr {0.5 * $pitch - 14}]
-dummy qdummy2 [expr {3.5 * $pitch + 14}]
+dummy qdummy1 [expr {0.5 * $pitch - 17.5}]
+dummy qdummy2 [expr {3.5 * $pitch + 17.5}]
 
 # substrate tap on gnd, joined to the gnd bus on Metal2
 proc ptap {x y y_bus} {
@@ -289,8 +294,8 @@ proc ptap {x y y_bus} {
     wire metal2 0.6 $x $y $x $y_bus
     vias 2 3 $x $y_bus
 }
-ptap [expr {0.5 * $pitch - 24}] $y_ce $y_gnd
-ptap [expr {3.5 * $pitch + 24}] $y_ce $y_gnd
+ptap [expr {0.5 * $pitch - 27}] $y_ce $y_gnd
+ptap [expr {3.5 * $pitch + 27}] $y_ce $y_gnd
 
 # ------------------------------------------------------------------------------
 # Bias mirror, beside the row
