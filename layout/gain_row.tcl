@@ -246,7 +246,7 @@ proc gain_cell {k xc} {
     vias 1 6 $xc [expr {$y_cb + 3.6}]
     pin c$k metal6 [expr {$xc - $tm1_w / 2}] [expr {$y_cb + 2.75}] [expr {$xc + $tm1_w / 2}] $y_top
 
-    # probe labels (xcellK.x, xcellK.mid)
+    # probe labels: signoff names the nested nets xcellK_x and xcellK_mid
     box $xx $y_x $xx $y_x
     label xcell${k}_x c metal2
     box $xc [expr {$y_ce + 2.8}] $xc [expr {$y_ce + 2.8}]
@@ -517,9 +517,11 @@ foreach {net y} [list gnd $y_gnd base $y_base vcas $y_vcas vb $y_vb iref $y_iref
     vias 3 4 $x_drop [track_y $net]
     incr i
 }
-foreach {net y} [list gnd $y_gnd vcas $y_vcas vb $y_vb iref $y_iref ioff $y_ioff] {
+foreach {net y} [list gnd $y_gnd vcas $y_vcas iref $y_iref ioff $y_ioff] {
     pin $net metal3 $x_start [expr {$y - $bus_w / 2}] [expr {$x_start + 2}] [expr {$y + $bus_w / 2}]
 }
+box $x_start $y_vb [expr {$x_start + 2}] $y_vb
+label vb c metal3
 pin vcc metal3 [expr {$x_end - 2}] [expr {[track_y vcc] - 0.4}] $x_end [expr {[track_y vcc] + 0.4}]
 box [expr {$x_end - 1}] [track_y level] [expr {$x_end - 1}] [track_y level]
 label xmirror_level c metal3
