@@ -24,9 +24,6 @@ cwc1    c1 gnd 5f
 cwc2    c2 gnd 5f
 cwc3    c3 gnd 5f
 cwc4    c4 gnd 5f
-* vcas, iref and ioff run about 300 um along the row on Metal3 (about 0.1 fF/um).
-cwvcas  vcas gnd 30f
-cwiref  iref gnd 30f
-cwioff  ioff gnd 30f
+* The runs of vcas, iref and ioff along the row are inside the drawn core.
 
 .ends cdtwa
