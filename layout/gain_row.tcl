@@ -145,15 +145,16 @@ proc npn_tab {inst term x1 x2 y_end} {
     rect metal1 $x1 $yb $x2 $y_end
 }
 
-# rppd of width w and length l, vertical, with its two heads; returns the
-# heads' centres
+# rppd of width w and length l, vertical; returns its heads' centres, which
+# the generator puts 0.28 um past the ends of the body
 proc rppd {inst x y w l} {
     device $inst rppd $x $y w $w l $l bar 0 guard 0
     set dy [expr {$l / 2.0 + 0.28}]
     return [list [list $x [expr {$y + $dy}]] [list $x [expr {$y - $dy}]]]
 }
 
-# MIM capacitor, top plate on TopMetal1 (C1), bottom plate on Metal5 (C2)
+# MIM capacitor, top plate on TopMetal1 (C1), bottom plate on Metal5 (C2).
+# The generator stops at 30 um a side, the kit's rule at 5625 um2 of area.
 proc mim {inst x y w l} {
     device $inst cap_cmim $x $y w $w l $l lmax 100 wmax 100
 }
@@ -309,7 +310,6 @@ set y_track 72.0
 set tracks  {gnd vcc iref base vb vcas ioff level level_filtered bias
              source1 source2 tail diode diode_source amp_out}
 set cursor  $mx
-set lanes   {}
 
 proc track_y {net} {
     global y_track tracks
@@ -320,8 +320,6 @@ proc track_y {net} {
 proc rise {net x y} {
     wire metal2 0.5 $x $y $x [track_y $net]
     vias 2 3 $x [track_y $net]
-    global lanes
-    lappend lanes $x
 }
 
 # lower terminals: each steps left to its own lane, the highest terminal to
