@@ -12,7 +12,8 @@ import numpy as np
 from rf.common import MeasurementError, check_increasing, read_table, read_text, report, run
 
 MOS_MODEL = re.compile(r"sg13_(hv|lv)_(n|p)mos", re.IGNORECASE)
-PROBE = re.compile(r"([A-Za-z][A-Za-z0-9_]*)=([^:\s]+):([^:\s]+)")
+PLACE = r"[^:|\s]+:[^:|\s]+"
+PROBE = re.compile(rf"([A-Za-z][A-Za-z0-9_]*)=({PLACE}(?:\|{PLACE})*)")
 SWEEP = "dec 20 1 10g"
 LEAST_POINTS = 100
 
@@ -83,6 +84,25 @@ def probe_lines(label, net):
         f"Eloop_{label} loop_{label}_node 0 {net} 0 1",
         f"Floop_{label} 0 loop_{label}_branch Vloop_{label} 1",
     ]
+
+
+def defined_subckts(lines):
+    """Names of the subckts that the lines define, in lower case."""
+    return {line.split()[1].lower() for line in lines if keyword(line) == ".subckt" and len(line.split()) > 1}
+
+
+def choose_place(lines, places):
+    """The first (subckt, net) of the alternatives whose subckt the netlist defines.
+
+    A drawn block arrives flat, its children's nets renamed (xmirror/amp_out becomes
+    xmirror_amp_out in gain_row), so a probe names its place in both forms.
+    """
+    defined = defined_subckts(lines)
+    for subckt, net in places:
+        if subckt.lower() in defined:
+            return subckt, net
+    names = ", ".join(subckt for subckt, _ in places)
+    raise MeasurementError(f"subckt {names} is not in the netlist")
 
 
 def split_net(lines, subckt, net, label):
@@ -252,7 +272,8 @@ def simulate(folder, label, deck):
 def main(arguments):
     parser = argparse.ArgumentParser(prog="python3 -m rf.loop", description="Phase margin of bias loops.")
     parser.add_argument("fixture", help="deck body that instantiates the circuit and its supply")
-    parser.add_argument("probes", nargs="+", metavar="LABEL=SUBCKT:NET", help="a loop, probed at the MOS gates on NET")
+    parser.add_argument("probes", nargs="+", metavar="LABEL=SUBCKT:NET[|SUBCKT:NET]",
+                        help="a loop, probed at the MOS gates on NET; the first SUBCKT the netlist defines is used")
     options = parser.parse_args(arguments)
 
     environment = {}
@@ -276,8 +297,9 @@ def main(arguments):
     for text in options.probes:
         match = PROBE.fullmatch(text)
         if not match:
-            raise MeasurementError(f"{text!r} is not LABEL=SUBCKT:NET")
-        probes.append(match.groups())
+            raise MeasurementError(f"{text!r} is not LABEL=SUBCKT:NET[|SUBCKT:NET]")
+        places = [tuple(place.split(":")) for place in match[2].split("|")]
+        probes.append((match[1], *choose_place(netlist, places)))
     labels = [label.lower() for label, _, _ in probes]
     if len(set(labels)) != len(labels):
         raise MeasurementError("two loops share a label")

@@ -9,7 +9,7 @@ import pytest
 
 from conftest import CASES, assert_fails, figure, figures, ngspice, run_module, spice_environment
 from rf.common import MeasurementError
-from rf.loop import flatten, logical_lines, loop_gain, margin, split_net
+from rf.loop import choose_place, flatten, logical_lines, loop_gain, margin, split_net
 
 # ------------------------------------------------------------------------------
 # Net split
@@ -63,6 +63,15 @@ def test_split_failures():
         split(NETLIST, subckt="missing")
     with pytest.raises(MeasurementError, match="defined 2 times"):
         split(NETLIST + NETLIST)
+
+
+def test_choose_place_takes_first_defined():
+    lines = logical_lines(NETLIST)
+    assert choose_place(lines, [("bias", "fb"), ("other", "fb")]) == ("bias", "fb")
+    assert choose_place(lines, [("other", "a"), ("bias", "fb")]) == ("other", "a")
+    assert choose_place(lines, [("flat", "x1_fb"), ("BIAS", "fb")]) == ("BIAS", "fb")
+    with pytest.raises(MeasurementError, match="flat, missing is not in the netlist"):
+        choose_place(lines, [("flat", "fb"), ("missing", "fb")])
 
 
 def test_flatten_follows_includes(tmp_path):
@@ -195,6 +204,12 @@ def test_positive_feedback_is_not_healthy(tmp_path):
     assert "positive" in process.stdout
 
 
+def test_probe_alternative_when_first_is_absent(tmp_path):
+    environment = signoff_environment(tmp_path)
+    process = run_module("loop", fixture(tmp_path, -FEEDBACK, "41.1p"), "main=flat:x1_x|twopole:x", env=environment)
+    assert figure(process, "pm_main_deg") == pytest.approx(76, abs=1)
+
+
 def test_two_loops_print_pm_each(tmp_path):
     environment = signoff_environment(tmp_path)
     process = run_module("loop", fixture(tmp_path, -FEEDBACK, "41.1p"), "first=twopole:x", "second=twopole:x",
@@ -228,6 +243,8 @@ def test_probe_injections_and_read_out(tmp_path):
     ("main=absent:x", "not in the netlist"),
     ("main=twopole:n1", "no MOS gate"),
     ("main:twopole:x", "not LABEL=SUBCKT:NET"),
+    ("main=twopole:x|", "not LABEL=SUBCKT:NET"),
+    ("main=absent:x|missing:x", "absent, missing is not in the netlist"),
 ])
 def test_command_failures(tmp_path, probe, words):
     environment = signoff_environment(tmp_path)
