@@ -20,13 +20,13 @@ cblock  out   outx  10n
 rload   outx  0     50
 
 .control
-* Vce of every npn13G2: cells, mirror reference and level replica, PTAT core,
+* Vce of every npn13G2: cells, mirror reference, PTAT core,
 * cascode replica
 set stack = ( v(xdut.xrow.xcell1.mid) v(xdut.c1)-v(xdut.xrow.xcell1.mid) )
 set stack = ( $stack v(xdut.xrow.xcell2.mid) v(xdut.c2)-v(xdut.xrow.xcell2.mid) )
 set stack = ( $stack v(xdut.xrow.xcell3.mid) v(xdut.c3)-v(xdut.xrow.xcell3.mid) )
 set stack = ( $stack v(xdut.xrow.xcell4.mid) v(xdut.c4)-v(xdut.xrow.xcell4.mid) )
-set stack = ( $stack v(xdut.iref) v(xdut.vcas)-v(xdut.xrow.xmirror.level) )
+set stack = ( $stack v(xdut.iref) )
 set stack = ( $stack v(xdut.xptat.branch_a) v(xdut.xptat.array) v(xdut.vcas)-v(xdut.xcas.replica) )
 
 * the bias must have started
