@@ -21,7 +21,7 @@ op
 let vc0_v = v(xdut.c0)
 let power_mw = -i(vsup)*v(sup)*1e3
 print vc0_v power_mw
-sp lin 1000 0.1e9 100e9
+sp dec 200 1e6 100e9
 let Rbase = 50
 wrs2p dut.s2p
 .endc

@@ -1,4 +1,4 @@
-* cdtwa S-parameters, 0.1 to 100 GHz, 50 ohm ports
+* cdtwa S-parameters, 1 MHz to 100 GHz, 50 ohm ports
 * ==============================================================================
 * sp.spice  --  two-port S-parameters of the whole amplifier
 * ==============================================================================
@@ -21,7 +21,7 @@ v2      outx  0     dc 0 ac 0 portnum 2 z0 50
 op
 let idd_ma = -i(vsup)*1e3
 print idd_ma
-sp lin 1000 0.1e9 100e9
+sp dec 200 1e6 100e9
 let Rbase = 50
 wrs2p dut.s2p
 .endc

@@ -11,9 +11,10 @@ from rf.common import MeasurementError, check_increasing, report, run
 
 # band edges (Hz)
 GAIN_AT = 1e9
+LOW_REFERENCE = 10e9
 MATCH_BAND = (1e9, 30e9)
 STABILITY_BAND = (0.1e9, 100e9)
-FLATNESS_BAND = (1e9, 35e9)
+FLATNESS_BAND = (50e6, 35e9)
 DELAY_BAND = (1e9, 30e9)
 
 UNITS = {"HZ": 1.0, "KHZ": 1e3, "MHZ": 1e6, "GHZ": 1e9}
@@ -154,6 +155,26 @@ def bandwidth_3db(freq, s21_db):
     return float(crossing), True
 
 
+def low_corner(freq, s21_db):
+    """First frequency below 10 GHz, searching downward, where |S21| is 3 dB below its 10 GHz value.
+
+    Returns (frequency, found); when it never falls that far, the sweep's lowest frequency and False.
+    The crossing is interpolated in log frequency, as the low end is swept by decades.
+    """
+    reference = value_at(freq, s21_db, LOW_REFERENCE, "f_low_mhz")
+    below = freq < LOW_REFERENCE
+    points = np.concatenate(([LOW_REFERENCE], freq[below][::-1]))
+    levels = np.concatenate(([reference], s21_db[below][::-1]))
+    target = reference - 3.0
+    fallen = np.nonzero(levels <= target)[0]
+    if fallen.size == 0:
+        return float(freq[0]), False
+    k = fallen[0]
+    upper, lower = np.log(points[k - 1]), np.log(points[k])
+    crossing = upper + (target - levels[k - 1]) * (lower - upper) / (levels[k] - levels[k - 1])
+    return float(np.exp(crossing)), True
+
+
 def edwards_sinsky_mu(s):
     """mu = (1 - |S11|^2) / (|S22 - D conj(S11)| + |S12 S21|), D = S11 S22 - S12 S21."""
     s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
@@ -181,6 +202,7 @@ def measure(freq, s):
     mu = edwards_sinsky_mu(s)
     gain = value_at(freq, s21_db, GAIN_AT, "s21_1g_db")
     bandwidth, found = bandwidth_3db(freq, s21_db)
+    low, low_found = low_corner(freq, s21_db)
     delay_mean, delay_deviation = delay_statistics(freq, group_delay(freq, s[:, 1, 0]))
 
     figures = [
@@ -194,6 +216,7 @@ def measure(freq, s):
         ("s21_flat_db", float(np.ptp(in_band(freq, s21_db, FLATNESS_BAND, "s21_flat_db")[1]))),
         ("s21_band_min_db", float(np.min(in_band(freq, s21_db, FLATNESS_BAND, "s21_band_min_db")[1]))),
         ("s21_band_max_db", float(np.max(in_band(freq, s21_db, FLATNESS_BAND, "s21_band_max_db")[1]))),
+        ("f_low_mhz", low / 1e6),
         ("gd_mean_ps", delay_mean * 1e12),
         ("gd_dev_ps", delay_deviation * 1e12),
     ]
@@ -201,6 +224,9 @@ def measure(freq, s):
     if not found:
         notes.append(f"bw3db_ghz is a lower bound: |S21| stays within 3 dB of its 1 GHz value "
                      f"up to the sweep end at {bandwidth / 1e9:g} GHz")
+    if not low_found:
+        notes.append(f"f_low_mhz is an upper bound: |S21| stays within 3 dB of its 10 GHz value "
+                     f"down to the sweep start at {low / 1e6:g} MHz")
     return figures, notes
 
 

@@ -10,8 +10,8 @@ import pytest
 
 from conftest import CASES, assert_fails, figure, figures, ngspice, run_module, spice_environment, write_s2p
 
-# the sp bench's sweep: lin 1000 from 0.1 to 100 GHz
-FREQ = np.linspace(0.1e9, 100e9, 1000)
+# the sp bench's sweep: 200 points a decade from 1 MHz to 100 GHz
+FREQ = np.logspace(6, 11, 1001)
 ZERO = np.zeros(FREQ.shape)
 
 
@@ -35,9 +35,9 @@ def test_flat_gain_both_signs(tmp_path, s21, expected):
 
 
 def test_passband_extremes(tmp_path):
-    # a 2 dB ripple inside 1 to 35 GHz, and larger values outside that band
-    s21_db = 10 + np.where((FREQ >= 1e9) & (FREQ <= 35e9), np.sin(2 * np.pi * FREQ / 20e9), 5.0)
-    s21_db[FREQ < 1e9] = 3.0
+    # a 2 dB ripple inside 50 MHz to 35 GHz, and larger values a grid step or more outside that band
+    s21_db = 10 + np.where((FREQ >= 45e6) & (FREQ <= 37e9), np.sin(2 * np.pi * FREQ / 20e9), 5.0)
+    s21_db[FREQ < 45e6] = 3.0
     process = sp(write_s2p(tmp_path / "ripple.s2p", FREQ, ZERO, 10 ** (s21_db / 20), 0.01, ZERO))
     assert figure(process, "s21_band_min_db") == pytest.approx(9.0, abs=0.01)
     assert figure(process, "s21_band_max_db") == pytest.approx(11.0, abs=0.01)
@@ -54,6 +54,49 @@ def test_single_pole_bandwidth(tmp_path):
     assert figure(process, "bw3db_ghz") == pytest.approx(exact / 1e9, rel=0.01)
     assert figure(process, "s21_1g_db") == pytest.approx(20 * math.log10(0.5 / math.hypot(1, 1e9 / pole)), abs=0.01)
     assert "lower bound" not in process.stdout
+
+
+# ------------------------------------------------------------------------------
+# Low-frequency corner
+# ------------------------------------------------------------------------------
+
+def high_pass(freq, corner, gain=2.0):
+    return gain * (1j * freq / corner) / (1 + 1j * freq / corner)
+
+
+def exact_low_corner(corner):
+    # |S21|^2 is half its 10 GHz value where (f/fc)^2 / (1 + (f/fc)^2) = 0.5 (10 GHz/fc)^2 / (1 + (10 GHz/fc)^2)
+    ratio = 0.5 * (10e9 / corner) ** 2 / (1 + (10e9 / corner) ** 2)
+    return corner * math.sqrt(ratio / (1 - ratio))
+
+
+@pytest.mark.parametrize("corner", [20e6, 40e6])
+def test_low_corner_first_order(tmp_path, corner):
+    process = sp(write_s2p(tmp_path / "highpass.s2p", FREQ, ZERO, high_pass(FREQ, corner), 0.01, ZERO))
+    assert figure(process, "f_low_mhz") == pytest.approx(exact_low_corner(corner) / 1e6, rel=0.01)
+    assert "upper bound" not in process.stdout
+
+
+def test_low_corner_first_fall_from_above(tmp_path):
+    # 4 dB down from 150 to 300 MHz, back to full gain below 150 MHz: the search stops at 300 MHz
+    s21 = np.where((FREQ > 150e6) & (FREQ < 300e6), 2.0 * 10 ** (-4 / 20), 2.0)
+    process = sp(write_s2p(tmp_path / "dip.s2p", FREQ, ZERO, s21, 0.01, ZERO))
+    assert 290 < figure(process, "f_low_mhz") <= 300
+
+
+def test_low_corner_upper_bound(tmp_path):
+    # a rise at the low end is not a fall: f_low is the sweep start, marked as a bound
+    s21 = 2.0 * (1 + 1e6 / (FREQ + 1e6))
+    process = sp(write_s2p(tmp_path / "rise.s2p", FREQ, ZERO, s21, 0.01, ZERO))
+    assert figure(process, "f_low_mhz") == pytest.approx(1.0, rel=1e-4)
+    assert "upper bound" in process.stdout
+    assert figure(process, "s21_band_max_db") > figure(process, "s21_band_min_db") + 0.1
+
+
+def test_low_band_missing(tmp_path):
+    # a sweep from 0.1 GHz cannot give the passband from 50 MHz
+    freq = np.logspace(8, 11, 601)
+    assert_fails(sp(write_s2p(tmp_path / "noband.s2p", freq, 0, high_pass(freq, 20e6), 0.01, 0)), "sweep")
 
 
 def test_port_order(tmp_path):
@@ -124,7 +167,7 @@ def test_mu_both_orders(tmp_path):
 @pytest.mark.parametrize("worst", [50e9, 0.1e9])
 def test_mu_worst_point(tmp_path, worst):
     # a wider sweep, with a still worse point at 105 GHz outside the band
-    freq = np.linspace(0.05e9, 110e9, 2200)
+    freq = np.concatenate((np.logspace(6, 8, 201)[:-1], np.linspace(0.1e9, 110e9, 2200)))
     s11 = np.full(freq.shape, 0.5)
     s11[np.argmin(np.abs(freq - worst))] = 0.7
     s11[np.argmin(np.abs(freq - 105e9))] = 0.95
@@ -150,7 +193,7 @@ def test_ngspice_resistor_network(tmp_path):
     assert figure(process, "mu_min") == pytest.approx(0.918367 / 0.551020, abs=1e-4)
     assert [name for name, _ in figures(process)] == [
         "s21_1g_db", "bw3db_ghz", "s11_max_db", "s22_max_db", "mu_min", "mu_0g1", "mu_100g",
-        "s21_flat_db", "s21_band_min_db", "s21_band_max_db", "gd_mean_ps", "gd_dev_ps"]
+        "s21_flat_db", "s21_band_min_db", "s21_band_max_db", "f_low_mhz", "gd_mean_ps", "gd_dev_ps"]
 
 
 def test_plot(tmp_path):
@@ -234,7 +277,7 @@ def test_not_two_port(tmp_path):
     assert_fails(sp(path.rename(tmp_path / "good.s1p")), ".s2p")
 
 
-@pytest.mark.parametrize("low, high", [(2e9, 100e9), (0.1e9, 90e9)])
+@pytest.mark.parametrize("low, high", [(2e9, 100e9), (1e6, 90e9), (0.1e9, 100e9)])
 def test_band_outside_sweep(tmp_path, low, high):
-    freq = np.linspace(low, high, 500)
+    freq = np.logspace(np.log10(low), np.log10(high), 500)
     assert_fails(sp(write_s2p(tmp_path / "narrow.s2p", freq, 0.1, 0.5, 0.05, 0.1)), "sweep")

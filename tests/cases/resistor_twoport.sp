@@ -11,7 +11,7 @@ rseries in    out   50
 rshunt  out   0     200
 
 .control
-sp lin 101 0.1e9 100e9
+sp dec 20 1e6 100e9
 let Rbase = 50
 wrs2p resistor.s2p
 .endc
