@@ -58,9 +58,9 @@ signoff: netlists
 review-run: netlists
 	signoff sim $(CONFIG) dcop sp --corner $(CORNERS) --samples 0 | tee build/review-run.log
 
-# The 50 ohm terminations in rsil (2 um x 13.1 um) in place of rppd, for DR11
-RPPD_TERM := rppd w=10e-6 l=1.65e-6
-RSIL_TERM := rsil w=2e-6 l=13.1e-6
+# The 45 ohm terminations in rsil (2 um x 11.6 um) in place of rppd, for DR11
+RPPD_TERM := rppd w=10e-6 l=1.46e-6
+RSIL_TERM := rsil w=2e-6 l=11.6e-6
 
 rsil-study: netlists
 	mkdir -p build/rsil

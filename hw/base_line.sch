@@ -13,6 +13,7 @@ C {iopin.sym} -880 -120 0 0 {name=p3 lab=b2}
 C {iopin.sym} -880 -80 0 0 {name=p4 lab=b3}
 C {iopin.sym} -880 -40 0 0 {name=p5 lab=b4}
 C {iopin.sym} -880 0 0 0 {name=p6 lab=gnd}
+C {iopin.sym} -880 40 0 0 {name=p7 lab=term}
 C {sg13g2_pr/inductor.sym} -600 0 0 0 {name=L1 spiceprefix=X device=spiral l=62.5p q=15 fq=20e9 cp=1.5f format="@spiceprefix@name @pinlist spiral l=@l q=@q fq=@fq cp=@cp"}
 N -600 -30 -600 -50 {lab=in}
 C {lab_pin.sym} -600 -50 0 1 {name=l1 lab=in}
@@ -58,10 +59,30 @@ N 630 30 650 30 {lab=gnd}
 C {lab_pin.sym} 650 30 0 1 {name=l15 lab=gnd}
 T {Lb/2 62.5 pH: end half-section
 Q 15 at 20 GHz, cp 3 fF a section} 570 75 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=R1 w=10e-6 l=1.65e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=R1 w=10e-6 l=1.46e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 900 -30 900 -50 {lab=far}
 C {lab_pin.sym} 900 -50 0 1 {name=l16 lab=far}
-N 900 30 900 50 {lab=gnd}
-C {lab_pin.sym} 900 50 0 1 {name=l17 lab=gnd}
-T {Rt 50 Ohm: far termination
-rppd for its low TC} 870 75 0 0 0.25 0.25 {}
+N 900 30 900 50 {lab=ret}
+C {lab_pin.sym} 900 50 0 1 {name=l17 lab=ret}
+T {Rt 45 Ohm: far termination, 50 Ohm with
+the return's 5 Ohm; rppd for its low TC} 870 75 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 900 300 0 0 {name=R2 w=40e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+N 900 270 900 250 {lab=ret}
+C {lab_pin.sym} 900 250 0 1 {name=l18 lab=ret}
+N 900 330 900 350 {lab=damp}
+C {lab_pin.sym} 900 350 0 1 {name=l19 lab=damp}
+T {Rz 5 Ohm: damps the on-chip part} 870 375 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 300 0 0 {name=C1 model=cap_cmim w=163e-6 l=163e-6 m=1 spiceprefix=X}
+N 1200 270 1200 250 {lab=damp}
+C {lab_pin.sym} 1200 250 0 1 {name=l20 lab=damp}
+N 1200 330 1200 350 {lab=gnd}
+C {lab_pin.sym} 1200 350 0 1 {name=l21 lab=gnd}
+T {Cz 40 pF = L_pin / Rz^2 with 1 nH of bond
+wire and capacitor ESL: the return stays 5 Ohm} 1170 375 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1500 300 0 0 {name=R3 w=40e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+N 1500 270 1500 250 {lab=ret}
+C {lab_pin.sym} 1500 250 0 1 {name=l22 lab=ret}
+N 1500 330 1500 350 {lab=term}
+C {lab_pin.sym} 1500 350 0 1 {name=l23 lab=term}
+T {Rz 5 Ohm to the pin: with Cz a constant
+5 Ohm return (the external capacitor blocks DC)} 1470 375 0 0 0.25 0.25 {}

@@ -23,23 +23,24 @@ C {lab_pin.sym} -320 -600 0 0 {name=l2 lab=base}
 C {lab_pin.sym} -280 -570 0 1 {name=l3 lab=gnd}
 C {lab_pin.sym} -280 -600 0 1 {name=l4 lab=gnd}
 T {Nx = 1: over twice a cell CE density, so r_e weighs more} -360 -550 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 20 -600 0 0 {name=R1 w=0.5u l=29.2u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 -600 0 0 {name=R1 w=0.5u l=8u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 -630 0 1 {name=l5 lab=vb}
 C {lab_pin.sym} 20 -570 0 1 {name=l6 lab=feed1}
-T {R1 to R4: 4 x Rfeed, same Ib R drop} -40 -550 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 20 -320 0 0 {name=R2 w=0.5u l=29.2u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {R1 to R4: 4 x 4.25k, above the cells' 2.5k-equivalent feed;
+the excess lifts vb where beta is low (slow, hot)} -40 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 20 -320 0 0 {name=R2 w=0.5u l=8u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 -350 0 1 {name=l7 lab=feed1}
 C {lab_pin.sym} 20 -290 0 1 {name=l8 lab=feed2}
-T {cell feed geometry} -40 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 20 -40 0 0 {name=R3 w=0.5u l=29.2u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {as R1} -40 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 20 -40 0 0 {name=R3 w=0.5u l=8u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 -70 0 1 {name=l9 lab=feed2}
 C {lab_pin.sym} 20 -10 0 1 {name=l10 lab=ioff}
-T {cell feed geometry} -40 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 20 240 0 0 {name=R4 w=0.5u l=29.2u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {as R1} -40 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 20 240 0 0 {name=R4 w=0.5u l=8u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 210 0 1 {name=l11 lab=ioff}
 C {lab_pin.sym} 20 270 0 1 {name=l12 lab=base}
-T {cell feed geometry
-ioff lifts the reference base by 45k x ioff} -40 290 0 0 0.2 0.2 {}
+T {as R1
+ioff lifts the reference base by 12.7k x ioff} -40 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -300 -320 0 0 {name=C1 model=cap_cmim w=89u l=89u m=1 spiceprefix=X}
 C {lab_pin.sym} -300 -350 0 1 {name=l13 lab=iref}
 C {lab_pin.sym} -300 -290 0 1 {name=l14 lab=base}

@@ -15,6 +15,8 @@ C {iopin.sym} -880 -490 0 0 {name=p5 lab=out}
 C {iopin.sym} -880 -450 0 0 {name=p6 lab=c0}
 C {iopin.sym} -880 -410 0 0 {name=p7 lab=vcc}
 C {iopin.sym} -880 -370 0 0 {name=p8 lab=gnd}
+C {iopin.sym} -880 -330 0 0 {name=p9 lab=back}
+C {iopin.sym} -880 -290 0 0 {name=p10 lab=vcol}
 C {sg13g2_pr/inductor.sym} -600 0 0 0 {name=L1 spiceprefix=X device=spiral l=62.5p q=15 fq=20e9 cp=1.5f format="@spiceprefix@name @pinlist spiral l=@l q=@q fq=@fq cp=@cp"}
 N -600 -30 -600 -50 {lab=c0}
 C {lab_pin.sym} -600 -50 0 1 {name=l1 lab=c0}
@@ -88,35 +90,55 @@ N 450 330 450 350 {lab=gnd}
 C {lab_pin.sym} 450 350 0 1 {name=l23 lab=gnd}
 T {Cdr 28.4 fF: tap C equals
 the base tap, T_c = T_b} 420 375 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} -600 -300 0 0 {name=R1 w=10e-6 l=1.65e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -600 -300 0 0 {name=R1 w=10e-6 l=1.46e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 N -600 -330 -600 -350 {lab=c0}
 C {lab_pin.sym} -600 -350 0 1 {name=l24 lab=c0}
-N -600 -270 -600 -250 {lab=back}
-C {lab_pin.sym} -600 -250 0 1 {name=l25 lab=back}
-T {Rb 50 Ohm: back termination} -630 -225 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} -300 -300 0 0 {name=C5 model=cap_cmim w=141.5e-6 l=141.5e-6 m=1 spiceprefix=X}
-N -300 -330 -300 -350 {lab=back}
-C {lab_pin.sym} -300 -350 0 1 {name=l26 lab=back}
+N -600 -270 -600 -250 {lab=ret}
+C {lab_pin.sym} -600 -250 0 1 {name=l25 lab=ret}
+T {Rb 45 Ohm: back termination, 50 Ohm
+with the return's 5 Ohm} -630 -225 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} -300 -300 0 0 {name=C5 model=cap_cmim w=163e-6 l=163e-6 m=1 spiceprefix=X}
+N -300 -330 -300 -350 {lab=damp}
+C {lab_pin.sym} -300 -350 0 1 {name=l26 lab=damp}
 N -300 -270 -300 -250 {lab=gnd}
 C {lab_pin.sym} -300 -250 0 1 {name=l27 lab=gnd}
-T {Cb 30 pF: Rb carries no DC
-bottom plate on gnd} -330 -225 0 0 0.25 0.25 {}
-C {sg13g2_pr/inductor.sym} 0 -600 0 0 {name=L6 spiceprefix=X device=spiral l=20n q=15 fq=0.5e9 cp=25f format="@spiceprefix@name @pinlist spiral l=@l q=@q fq=@fq cp=@cp"}
-N 0 -630 0 -650 {lab=vcc}
-C {lab_pin.sym} 0 -650 0 1 {name=l28 lab=vcc}
+T {Cz 40 pF = L_pin / Rz^2: the return
+stays 5 Ohm; Rb carries no DC} -330 -225 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -600 -900 0 0 {name=R6 w=40e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+N -600 -930 -600 -950 {lab=ret}
+C {lab_pin.sym} -600 -950 0 1 {name=l42 lab=ret}
+N -600 -870 -600 -850 {lab=damp}
+C {lab_pin.sym} -600 -850 0 1 {name=l43 lab=damp}
+T {Rz 5 Ohm: damps the on-chip part} -630 -825 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -300 -900 0 0 {name=R7 w=40e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+N -300 -930 -300 -950 {lab=ret}
+C {lab_pin.sym} -300 -950 0 1 {name=l44 lab=ret}
+N -300 -870 -300 -850 {lab=back}
+C {lab_pin.sym} -300 -850 0 1 {name=l45 lab=back}
+T {Rz 5 Ohm to the pin's external capacitor} -330 -825 0 0 0.25 0.25 {}
+C {sg13g2_pr/inductor.sym} 0 -600 0 0 {name=L6 spiceprefix=X device=spiral l=40n q=15 fq=0.5e9 cp=40f format="@spiceprefix@name @pinlist spiral l=@l q=@q fq=@fq cp=@cp"}
+N 0 -630 0 -650 {lab=vcol}
+C {lab_pin.sym} 0 -650 0 1 {name=l28 lab=vcol}
 N 0 -570 0 -550 {lab=feed}
 C {lab_pin.sym} 0 -550 0 1 {name=l29 lab=feed}
 N 30 -570 50 -570 {lab=gnd}
 C {lab_pin.sym} 50 -570 0 1 {name=l32 lab=gnd}
-T {Lch 20 nH: Q 15 at 0.5 GHz
-50 fF total} -30 -525 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=R2 w=30e-6 l=1.46e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {Lch 40 nH: Q 15 at 0.5 GHz, 80 fF total;
+hides the external choke above 1 GHz} -30 -525 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 -900 0 0 {name=R5 w=2e-6 l=3.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+N 0 -930 0 -950 {lab=vcol}
+C {lab_pin.sym} 0 -950 0 1 {name=l46 lab=vcol}
+N 0 -870 0 -850 {lab=feed}
+C {lab_pin.sym} 0 -850 0 1 {name=l47 lab=feed}
+T {Rch 500 Ohm across Lch: damps its series
+resonance with the external choke's C} -30 -825 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=R2 w=30e-6 l=0.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 0 -330 0 -350 {lab=feed}
 C {lab_pin.sym} 0 -350 0 1 {name=l30 lab=feed}
 N 0 -270 0 -250 {lab=choke}
 C {lab_pin.sym} 0 -250 0 1 {name=l31 lab=choke}
-T {Rdc 15 Ohm, 30 um wide for 28 mA
-between Lch and Liso it damps the choke C} -30 -225 0 0 0.25 0.25 {}
+T {Rdc 7.5 Ohm, 30 um wide for 33 mA: Vce
+headroom at ss_hot; damps Lch's C against Liso} -30 -225 0 0 0.25 0.25 {}
 C {sg13g2_pr/inductor.sym} 300 -300 0 0 {name=L7 spiceprefix=X device=spiral l=4n q=15 fq=5e9 cp=4f format="@spiceprefix@name @pinlist spiral l=@l q=@q fq=@fq cp=@cp"}
 N 300 -330 300 -350 {lab=choke}
 C {lab_pin.sym} 300 -350 0 1 {name=l33 lab=choke}

@@ -1,16 +1,28 @@
 * ==============================================================================
-* gain_row.spice  --  four gain cells and their bias mirror
+* gain_row.spice  --  four gain cells, their bias mirror and return
 * ==============================================================================
 
-.subckt gain_row b1 b2 b3 b4 c1 c2 c3 c4 iref ioff vcas vcc gnd
+.subckt gain_row b1 b2 b3 b4 c1 c2 c3 c4 iref ioff vcas vcc gnd vbase
 
-* cells, one per line tap
-xcell1 b1 c1 vb vcas gnd gain_cell
-xcell2 b2 c2 vb vcas gnd gain_cell
-xcell3 b3 c3 vb vcas gnd gain_cell
-xcell4 b4 c4 vb vcas gnd gain_cell
+* cells, one per line tap; each divider's lower arm returns to bias
+xcell1 b1 c1 bias vcas gnd gain_cell
+xcell2 b2 c2 bias vcas gnd gain_cell
+xcell3 b3 c3 bias vcas gnd gain_cell
+xcell4 b4 c4 bias vcas gnd gain_cell
 
 * reference, drawn between cells 2 and 3
 xmirror iref vb vcas vcc gnd ioff bias_mirror
+
+* mirror output into the decoupled return
+* 100 ohm keeps the pin's external capacitor out of the mirror loop; it drops
+* 4 Ib x 100 ohm, which the mirror's replica feed counts.
+xrs     vb    bias  gnd   rppd w=2e-6 l=2.04e-6 m=1 b=0
+
+* return network: 5 ohm to the pin, 5 ohm with 40 pF to gnd
+* With 1 nH of bond wire and capacitor ESL at the pin, Cz = L / Rz^2 keeps
+* bias at a constant 5 ohm from a few MHz up.
+xrz1    bias  vbase gnd   rppd w=40e-6 l=0.5e-6 m=1 b=0
+xrz2    bias  damp  gnd   rppd w=40e-6 l=0.5e-6 m=1 b=0
+xcz     damp  gnd         cap_cmim w=163e-6 l=163e-6 m=1
 
 .ends gain_row

@@ -86,12 +86,12 @@ C {lab_pin.sym} 640 240 0 0 {name=l44 lab=array}
 C {lab_pin.sym} 680 270 0 1 {name=l45 lab=gnd}
 C {lab_pin.sym} 680 240 0 1 {name=l46 lab=gnd}
 T {of eight} 600 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 340 -600 0 0 {name=M3 l=2u w=500u ng=25 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 340 -600 0 0 {name=M3 l=2u w=400u ng=25 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 -630 0 1 {name=l47 lab=vcc}
 C {lab_pin.sym} 320 -600 0 0 {name=l48 lab=amp_out}
 C {lab_pin.sym} 360 -570 0 1 {name=l49 lab=iref}
 C {lab_pin.sym} 360 -600 0 1 {name=l50 lab=vcc}
-T {25 units: iref 1.27 mA at 27 C} 280 -550 0 0 0.2 0.2 {}
+T {20 units: iref 1.02 mA at 27 C} 280 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 660 -600 0 0 {name=M4 l=2u w=2.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 -630 0 1 {name=l51 lab=vcc}
 C {lab_pin.sym} 640 -600 0 0 {name=l52 lab=amp_out}
