@@ -4,6 +4,7 @@
 * ==============================================================================
 
 .include ../hw/cdtwa.spice
+.include ../hw/application.spice
 .param vdd=2.5
 
 * supply through its lead
@@ -11,10 +12,10 @@ vsup    sup   0     {vdd}
 llead   sup   lead  1n
 rlead   lead  vcc   0.2
 
-* amplifier between its terminations
-xdut    in    out   vcc  0  cdtwa
-rsrc    in    0     50
-cblock  out   outx  10n
+* amplifier and its application parts between the terminations
+xdut    in    out   vcc  0  vbase term back vcol  cdtwa
+xapp    rfin  outx  sup  0  in out vbase term back vcol  application
+rsrc    rfin  0     50
 rload   outx  0     50
 
 * die temperature in volts, for the PTAT target
@@ -58,7 +59,7 @@ let vce_cb_min_v = vecmin(vce_cb)
 print vce_ce_min_v vce_cb_min_v
 
 * collector feed: Rb is AC-coupled, so all DC runs through the 30 um wide Rdc
-let rb_dc_ua = (v(xdut.c0) - v(xdut.xcol.back))/50*1e6
+let rb_dc_ua = (v(xdut.c0) - v(xdut.xcol.ret))/45*1e6
 let ifeed_ma = (@q.xdut.xrow.xcell1.xq2.qnpn13g2[ic] + @q.xdut.xrow.xcell2.xq2.qnpn13g2[ic] + @q.xdut.xrow.xcell3.xq2.qnpn13g2[ic] + @q.xdut.xrow.xcell4.xq2.qnpn13g2[ic])*1e3
 let rdc_ma_per_um = ifeed_ma/30
 let idd_ma = -i(vsup)*1e3

@@ -4,6 +4,7 @@
 * ==============================================================================
 
 .include ../hw/cdtwa.spice
+.include ../hw/application.spice
 .param vdd=2.5
 .options method=gear reltol=1e-4
 
@@ -14,13 +15,13 @@ rlead   lead  vcc   0.2
 
 * -20 dBm available from 50 ohm: 63.2 mV peak open-circuit, starting at 5 us
 vtone   src   0     dc 0 sin(0 63.25m 10g 5u)
-rsrc    src   in    50
+rsrc    src   rfin  50
 * The tone would alias onto ngspice's long steps (they land on its zero crossings).
 * A flat PWL whose corner repeats every 2 ps from 5 us holds the step to 2 ps.
 vmark   mark  0     pwl(0 0 5u 0 5.000002u 0 r=5u)
 rmark   mark  0     1k
-xdut    in    out   vcc  0  cdtwa
-cblock  out   outx  10n
+xdut    in    out   vcc  0  vbase term back vcol  cdtwa
+xapp    rfin  outx  sup  0  in out vbase term back vcol  application
 rload   outx  0     50
 
 .control

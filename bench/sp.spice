@@ -4,6 +4,7 @@
 * ==============================================================================
 
 .include ../hw/cdtwa.spice
+.include ../hw/application.spice
 .param vdd=2.5
 
 * supply through its lead
@@ -11,10 +12,10 @@ vsup    sup   0     {vdd}
 llead   sup   lead  1n
 rlead   lead  vcc   0.2
 
-* amplifier, ports and external output DC block
-xdut    in    out   vcc  0  cdtwa
-v1      in    0     dc 0 ac 1 portnum 1 z0 50
-cblock  out   outx  10n
+* amplifier and its application parts between the ports
+xdut    in    out   vcc  0  vbase term back vcol  cdtwa
+xapp    rfin  outx  sup  0  in out vbase term back vcol  application
+v1      rfin  0     dc 0 ac 1 portnum 1 z0 50
 v2      outx  0     dc 0 ac 0 portnum 2 z0 50
 
 .control

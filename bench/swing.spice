@@ -4,6 +4,7 @@
 * ==============================================================================
 
 .include ../hw/cdtwa.spice
+.include ../hw/application.spice
 .param vdd=2.75
 
 * supply through its lead
@@ -14,9 +15,9 @@ rlead   lead  vcc   0.2
 * two tone sources in series; each is set for 0 dBm out in turn
 vtone1  src1  0     dc 0 ac 1 sin(0 0 1e9)
 vtone2  src   src1  dc 0 sin(0 0 20e9)
-rsrc    src   in    50
-xdut    in    out   vcc  0  cdtwa
-cblock  out   outx  10n
+rsrc    src   rfin  50
+xdut    in    out   vcc  0  vbase term back vcol  cdtwa
+xapp    rfin  outx  sup  0  in out vbase term back vcol  application
 rload   outx  0     50
 
 .control
