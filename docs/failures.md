@@ -133,3 +133,43 @@ level filter (1.2 MΩ with 9 pF / 8 pF, about 20 µs) is the likely cause; halvi
 the miss to other corners (28.7 µs at ff_cold, or 24.2 µs at ss_cold) and broke the loop bench's operating point at
 ff_cold, so the filter stands and the row is listed.
 
+
+## 7. Low-frequency end, output feed and gain margin
+
+**7.1 Route study: compensated divider against an emitter follower.** Route (a) was built and run on the sp and
+noise benches: R1 406 Ω across Cdiv (100 fF), R3 499 Ω from the base to a decoupled return, Cpad 15 fF, emitter
+degeneration R_E 3.9 Ω, M about 0.6. At ss_hot it gives f_low 6.4 MHz, |S21| 9.01 to 10.58 dB from 50 MHz to
+35 GHz and NF 7.41 dB at 20 GHz; at ff_cold 8.6 MHz, 10.06 to 11.96 dB and 5.44 dB. Route (b) was not built: the
+plan's estimate for a follower is NF 9.2 dB at ss_hot even at Nx = 8 (above the 9 dB row), about 20 mW more and
+vb at 1.9 V at ss_cold against a 1.85 V limit, so (a) was taken. The runs are listed in studies/routes.md.
+
+**7.2 One bias return for the termination and the dividers.** With Rt and the four lower arms returned to one
+pin, the return carried the line's whole terminated current and |S21| rose 0.9 dB near 1 GHz through the bond
+wire's impedance (the on-chip part was 15 pF with 10 Ω). Rt now returns to its own pin (term), and the dividers'
+arms to the bias pin (vbase), which carries only their current (0.3 % of gain an ohm).
+
+**7.3 Each return pin resonated with its bond wire.** A plain on-chip capacitor behind 1 nH of bond wire and
+capacitor ESL gave a 0.4 dB peak near 1 GHz at each of the three return pins. Each return is now a
+constant-resistance network: 5 Ω to the pin and 5 Ω with Cz = L/Rz² = 40 pF to gnd, so the return is 5 Ω from
+a few MHz up; Rt and Rb are 45 Ω so that each termination stays 50 Ω.
+
+**7.4 The external choke's capacitance resonated with the on-chip choke.** With the collector fed from a pin
+through a 1 µH board choke (0.2 to 0.4 pF), its capacitance and the on-chip 20 nH made a series resonance near
+1.8 GHz that shunted the back termination: a 1.2 dB dip, S22 -5 dB. A 500 Ω rppd across the on-chip choke, now
+40 nH, leaves a 0.5 to 0.9 dB dip near 2 GHz (the collector bench's least transimpedance, 89 to 94 Ω from 50 MHz
+to 35 GHz). A smaller choke capacitance or a lossy board choke would remove it; it stays.
+
+**7.5 More cell current did not lift ss_hot's high band.** With degeneration, raising the cells' current at ss_hot
+from 26 to 40 mA in total lowered the least |S21| to 35 GHz from 6.9 to 4.9 dB, as the CE and CB ran out of Vce
+behind the 15 Ω Rdc. Rdc is now 7.5 Ω; the least |S21| at ss_hot went from 8.44 to 9.02 dB. A larger R_E
+(6.7 to 12 Ω) narrowed each corner's tilt but cost 2 to 4 dB of gain that M cannot recover within the line's tap
+capacitance; R_E is 3.9 Ω, and the reference's replica feed (4 × 4.25 kΩ, above the cells' 2.5 kΩ equivalent)
+gives the cells more current where β is low.
+
+**7.6 The mirror cannot charge the return pins quickly (open).** The mirror's output charges the bias pin's
+capacitor, the termination's and the input block through the dividers. With 10 nF and 3.3 nF it slewed at
+60 mV/µs and the bias came up after 14 µs; with 1 nF, 1 nF and 470 pF and 100 Ω from the mirror it overshot to
+1.08 V and collapsed the collector node for 10 µs; 300 Ω now sits between the mirror and the return. Start-up
+takes 13.1 to 25.2 µs (ss_cold last) and at ss_hot the transient gain 4 µs after the ramp is 7.76 dB. Smaller
+capacitors (330 pF, 470 pF, 220 pF) gave 9.70 dB at ss_hot but 8.56 dB at tt, and a 1 kΩ resistor slowed it
+further. The mirror's output stage and loop belong to the start-up redesign.
