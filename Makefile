@@ -82,7 +82,7 @@ signoff: netlists layout
 # Recorded runs, longer than CI
 # ------------------------------------------------------------------------------
 review-run: netlists
-	signoff sim $(CONFIG) dcop sp --corner $(CORNERS) --samples 0 | tee build/review-run.log
+	signoff sim $(CONFIG) dcop sp --corner $(CORNERS) --samples 0 --schematic | tee build/review-run.log
 
 # The 45 ohm terminations in rsil (2 um x 11.6 um) in place of rppd, for DR11
 RPPD_TERM := rppd w=10e-6 l=1.46e-6

@@ -45,15 +45,15 @@ print target_ma ic_min_ma ic_max_ma ic_error_pct
 
 * least Vce of the common-emitter and common-base devices
 let vce_ce = vector(4)
-let vce_ce[0] = v(xdut.xrow.xcell1.mid)
-let vce_ce[1] = v(xdut.xrow.xcell2.mid)
-let vce_ce[2] = v(xdut.xrow.xcell3.mid)
-let vce_ce[3] = v(xdut.xrow.xcell4.mid)
+let vce_ce[0] = v(xdut.xrow.mid1) - v(xdut.xrow.e1)
+let vce_ce[1] = v(xdut.xrow.mid2) - v(xdut.xrow.e2)
+let vce_ce[2] = v(xdut.xrow.mid3) - v(xdut.xrow.e3)
+let vce_ce[3] = v(xdut.xrow.mid4) - v(xdut.xrow.e4)
 let vce_cb = vector(4)
-let vce_cb[0] = v(xdut.c1) - v(xdut.xrow.xcell1.mid)
-let vce_cb[1] = v(xdut.c2) - v(xdut.xrow.xcell2.mid)
-let vce_cb[2] = v(xdut.c3) - v(xdut.xrow.xcell3.mid)
-let vce_cb[3] = v(xdut.c4) - v(xdut.xrow.xcell4.mid)
+let vce_cb[0] = v(xdut.c1) - v(xdut.xrow.mid1)
+let vce_cb[1] = v(xdut.c2) - v(xdut.xrow.mid2)
+let vce_cb[2] = v(xdut.c3) - v(xdut.xrow.mid3)
+let vce_cb[3] = v(xdut.c4) - v(xdut.xrow.mid4)
 let vce_ce_min_v = vecmin(vce_ce)
 let vce_cb_min_v = vecmin(vce_cb)
 print vce_ce_min_v vce_cb_min_v

@@ -23,7 +23,9 @@ rload   outx  0     50
 * Run well past the ramp: at ff_cold the supply current still creeps for tens of us.
 tran 20n 80u 0 200n
 let isupply = -i(vsup)
-wrdata startup.txt v(xdut.xrow.vb) v(xdut.vcas) v(xdut.xrow.xcell1.x) v(xdut.xrow.xcell2.x) v(xdut.xrow.xcell3.x) v(xdut.xrow.xcell4.x) v(xdut.c0) isupply
+* Each emitter sits on R_E, so v(eK) is cell K's current.
+wrdata startup.txt v(xdut.xrow.vb) v(xdut.vcas) v(xdut.xrow.x1) v(xdut.xrow.x2) v(xdut.xrow.x3) v(xdut.xrow.x4)
++ v(xdut.xrow.e1) v(xdut.xrow.e2) v(xdut.xrow.e3) v(xdut.xrow.e4) v(xdut.c0) isupply
 .endc
 
 .end

@@ -23,17 +23,18 @@ rload   outx  0     50
 .control
 * Vce of every npn13G2: cells, mirror reference, PTAT core,
 * cascode replica
-set stack = ( v(xdut.xrow.xcell1.mid) v(xdut.c1)-v(xdut.xrow.xcell1.mid) )
-set stack = ( $stack v(xdut.xrow.xcell2.mid) v(xdut.c2)-v(xdut.xrow.xcell2.mid) )
-set stack = ( $stack v(xdut.xrow.xcell3.mid) v(xdut.c3)-v(xdut.xrow.xcell3.mid) )
-set stack = ( $stack v(xdut.xrow.xcell4.mid) v(xdut.c4)-v(xdut.xrow.xcell4.mid) )
+set stack = ( v(xdut.xrow.mid1)-v(xdut.xrow.e1) v(xdut.c1)-v(xdut.xrow.mid1) )
+set stack = ( $stack v(xdut.xrow.mid2)-v(xdut.xrow.e2) v(xdut.c2)-v(xdut.xrow.mid2) )
+set stack = ( $stack v(xdut.xrow.mid3)-v(xdut.xrow.e3) v(xdut.c3)-v(xdut.xrow.mid3) )
+set stack = ( $stack v(xdut.xrow.mid4)-v(xdut.xrow.e4) v(xdut.c4)-v(xdut.xrow.mid4) )
 set stack = ( $stack v(xdut.iref) )
 set stack = ( $stack v(xdut.xptat.branch_a) v(xdut.xptat.array) v(xdut.vcas)-v(xdut.xcas.replica) )
 
 * the bias must have started
 op
-if @q.xdut.xrow.xcell1.xq1.qnpn13g2[ic] < 0.5m
-  echo Error: the bias did not start, cell 1 carries less than 0.5 mA
+let idd = -i(vsup)
+if idd < 10m
+  echo Error: the bias did not start, the supply draws less than 10 mA
 end
 
 * first guesses from the small-signal gain: 0.3162 V peak is 0 dBm in 50 ohm

@@ -12,6 +12,10 @@ C {iopin.sym} -880 -290 0 0 {name=p2 lab=c}
 C {iopin.sym} -880 -250 0 0 {name=p3 lab=vb}
 C {iopin.sym} -880 -210 0 0 {name=p4 lab=vcas}
 C {iopin.sym} -880 -170 0 0 {name=p5 lab=gnd}
+C {iopin.sym} -880 -130 0 0 {name=p6 lab=x}
+C {iopin.sym} -880 -90 0 0 {name=p7 lab=e}
+C {iopin.sym} -880 -50 0 0 {name=p8 lab=mid}
+T {x, e and mid are probe pins: the drawn row keeps their names} -860 -20 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} -600 -150 0 0 {name=R1 w=1e-6 l=1.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 N -600 -180 -600 -200 {lab=b}
 C {lab_pin.sym} -600 -200 0 1 {name=l19 lab=b}

@@ -5,10 +5,12 @@
 .subckt gain_row b1 b2 b3 b4 c1 c2 c3 c4 iref ioff vcas vcc gnd vbase
 
 * cells, one per line tap; each divider's lower arm returns to bias
-xcell1 b1 c1 bias vcas gnd gain_cell
-xcell2 b2 c2 bias vcas gnd gain_cell
-xcell3 b3 c3 bias vcas gnd gain_cell
-xcell4 b4 c4 bias vcas gnd gain_cell
+* Base, emitter and CE collector come up as nets of the row, so that benches
+* probe them by one name on the schematic and on the extracted row.
+xcell1 b1 c1 bias vcas gnd x1 e1 mid1 gain_cell
+xcell2 b2 c2 bias vcas gnd x2 e2 mid2 gain_cell
+xcell3 b3 c3 bias vcas gnd x3 e3 mid3 gain_cell
+xcell4 b4 c4 bias vcas gnd x4 e4 mid4 gain_cell
 
 * reference, drawn between cells 2 and 3
 xmirror iref vb vcas vcc gnd ioff bias_mirror
