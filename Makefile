@@ -104,7 +104,7 @@ CROSSINGS := $(CROSSINGS),x_hbt_fast_passives_slow_cold,x_hbt_fast_passives_slow
 
 crossings: netlists
 	signoff sim studies/crossings.toml sp noise dcop function startup loop swing --corner $(CROSSINGS) \
-	    --samples 0 | tee build/crossings.log
+	    --samples 0 --schematic -j 3 | tee build/crossings.log
 
 # Datasheet figures; doc/plots.py writes doc/sparams.png and doc/noise.png
 plots: netlists

@@ -208,3 +208,47 @@ capacitor, the termination's and the input block through the dividers. With 10 n
 takes 13.1 to 25.2 µs (ss_cold last) and at ss_hot the transient gain 4 µs after the ramp is 7.76 dB. Smaller
 capacitors (330 pF, 470 pF, 220 pF) gave 9.70 dB at ss_hot but 8.56 dB at tt, and a 1 kΩ resistor slowed it
 further. The mirror's output stage and loop belong to the start-up redesign.
+
+## 10. Gain margin over the corners
+
+**10.1 The corners' spread lies in the high band, and half of the tilt is the terminations'.** With the compensated
+divider of section 8 the passband spans 9.01 dB (ss_hot, 30 GHz) to 11.98 dB (ff_cold, 35 GHz), while from 50 MHz to
+4 GHz every corner sits within 10.0 to 10.8 dB. Flipping one of the kit's corners at a time at ss_hot and ff_cold
+showed the cause. The resistor corner alone took ss_hot's change from 4 to 35 GHz from -1.28 to -0.19 dB and
+ff_cold's from +1.68 to +0.18 dB; the HBT corner moved 35 GHz by 1.4 to 1.7 dB; the capacitor corner moved it by 0.1
+to 0.3 dB the other way. Rt and Rb set the gain where the line is short (below a few GHz) and the line's Z0 sets it
+above, so their ±10 % rppd corner tilts the band: with both held at their nominal 50 Ω in the slow and fast corners,
+ss_hot spans 9.14 to 9.92 dB and ff_cold 10.82 to 11.83 dB, so the low band was centred only because the
+terminations' corner lifted the slow corners' low end. The drawn core's extra load (8 fF at each x, 5 fF at each mid
+and collector tap, studies/sp_drawn.spice) takes 0.5 to 0.7 dB off above 16 GHz: 8.43 to 11.25 dB.
+
+**10.2 Knobs at the present cell currents (attempt 1, not taken).** R_E sets the cell current through its Widlar
+share, so it stayed at 3.9 Ω. A capacitor across R_E (150 fF to 1 pF), Rdc of 2 or 3 Ω, Cdr 20 fF, Rgx 10 Ω, a CB of
+Nx = 8, and lines of 145 to 183 pH with Cdiv 140 to 150 fF and Cpad 30 to 50 fF each lifted or lowered the high band
+at every corner alike: the distance from ss_hot's least to ff_cold's largest stayed 2.6 to 3.0 dB, and each lift
+of ss_hot put ff_cold above 12 dB (150 fF across R_E with Rdc 3 Ω: 9.24 / 12.06 dB; Rdc 2 Ω: 9.21 / 12.01 dB). The
+183 pH lines brought μ to 1.04, and Ccb 200 fF with Rgx 100 Ω cut ss_hot's bandwidth to 64 GHz. A supply of 2.75 V
+at ss_hot (both Vce about 0.25 V higher) gave only 0.4 dB more at 30 GHz. The cell stands as in section 8.
+
+**10.3 Heavier degeneration with an rsil upper arm (attempt 2, study only).** R_E divides C_in's spread by
+1 + gm·R_E: with M raised to keep the gain, the spread at 35 GHz fell from 2.9 dB (3.9 Ω) to 2.4 (6 Ω), 2.05 (8 Ω)
+and 1.8 dB (10 Ω). With the bias as it is, the low band then runs highest at ss_hot (11.1 dB at 1 GHz with 8 Ω).
+R1 in rsil (its +3100 ppm/K and 14 % corner against R3's rppd) lowers the low-band ratio where the high band is low:
+the 1 GHz gain then spans 10.30 to 10.64 dB. With R_E 8 Ω, 400 fF across it, Cdiv 220 fF (M about 0.8), R1 125 Ω
+rsil and Rdc 3 Ω (studies/passband_re8.spice) the passband spans 9.43 dB (ss_cold) to 11.83 dB (ff_hot) on the
+schematic and 8.87 to 11.21 dB with the drawn loads; NF at 20 GHz is 4.9 to 6.7 dB and every other sp row is met.
+It was not taken because the larger R_E lowers the cells' current by 15 to 23 %: 3.80 (tt), 2.85 (ss_cold), 6.52
+(ss_hot), 2.70 (ff_cold) and 5.23 mA (ff_hot) a cell against 4.75, 3.55, 7.64, 3.50 and 6.52 mA now. Those are the
+currents the figures above need; the bias would have to give them with R_E 8 Ω.
+
+**10.4 The collector feed's dip near 2 GHz (open).** Rch 150 or 200 Ω across the on-chip choke moved the dip to
+4 GHz and deepened it to 0.6 to 1.2 dB; Rpar 200 Ω across Liso left it and cost 0.2 to 0.3 dB near 16 GHz. No cheap fix was
+found; the external choke's capacitance (note 8.4) remains its cause.
+
+**10.5 Crossings with the compensated divider (open).** `make crossings` (six crossings, schematic) meets every
+sp, noise and swing row but four. With the HBT slow and the passives fast at 125 °C and 2.25 V the cells run at
+9.49 mA (43 % above the PTAT target) with the CE at 0.64 V and the CB at 0.60 V: the least |S21| to 35 GHz is
+8.65 dB and the transient gain 8.28 dB (NF 8.28 dB, bandwidth 80.6 GHz). Rdc 3 Ω lifts it to 8.90 dB but puts
+ff_cold at 12.005 dB, and 1 Ω gives 8.79 dB; the cause is the bias law's current at that crossing, which the
+bias rework owns. Start-up settles in 14.3 to 23.8 µs (five of six above 15 µs, x_hbt_fast_passives_slow_cold last)
+and the mirror loop's phase margin is 42.5° at x_hbt_fast_passives_slow_cold; both belong to the bias.
