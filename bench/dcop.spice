@@ -58,10 +58,10 @@ let vce_ce_min_v = vecmin(vce_ce)
 let vce_cb_min_v = vecmin(vce_cb)
 print vce_ce_min_v vce_cb_min_v
 
-* collector feed: Rb is AC-coupled, so all DC runs through the 30 um wide Rdc
+* collector feed: Rb is AC-coupled, so all DC runs through the 75 um wide Rdc
 let rb_dc_ua = (v(xdut.c0) - v(xdut.xcol.ret))/45*1e6
 let ifeed_ma = (@q.xdut.xrow.xcell1.xq2.qnpn13g2[ic] + @q.xdut.xrow.xcell2.xq2.qnpn13g2[ic] + @q.xdut.xrow.xcell3.xq2.qnpn13g2[ic] + @q.xdut.xrow.xcell4.xq2.qnpn13g2[ic])*1e3
-let rdc_ma_per_um = ifeed_ma/30
+let rdc_ma_per_um = ifeed_ma/75
 let idd_ma = -i(vsup)*1e3
 print rb_dc_ua ifeed_ma rdc_ma_per_um idd_ma
 .endc

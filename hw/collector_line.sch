@@ -132,12 +132,12 @@ N 0 -870 0 -850 {lab=feed}
 C {lab_pin.sym} 0 -850 0 1 {name=l47 lab=feed}
 T {Rch 500 Ohm across Lch: damps its series
 resonance with the external choke's C} -30 -825 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=R2 w=30e-6 l=0.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=R2 w=75e-6 l=0.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 0 -330 0 -350 {lab=feed}
 C {lab_pin.sym} 0 -350 0 1 {name=l30 lab=feed}
 N 0 -270 0 -250 {lab=choke}
 C {lab_pin.sym} 0 -250 0 1 {name=l31 lab=choke}
-T {Rdc 7.5 Ohm, 30 um wide for 33 mA: Vce
+T {Rdc 3 Ohm, 75 um wide for 30 mA: Vce
 headroom at ss_hot; damps Lch's C against Liso} -30 -225 0 0 0.25 0.25 {}
 C {sg13g2_pr/inductor.sym} 300 -300 0 0 {name=L7 spiceprefix=X device=spiral l=4n q=15 fq=5e9 cp=4f format="@spiceprefix@name @pinlist spiral l=@l q=@q fq=@fq cp=@cp"}
 N 300 -330 300 -350 {lab=choke}
