@@ -39,10 +39,11 @@ netlists: $(NETLISTS)
 # Layout of the drawn core, gain_row
 # ------------------------------------------------------------------------------
 # npn13G2 of Nx > 1 from the kit's KLayout PCell, the row in Magic, then the
-# rppd EXTBlock that Magic leaves out.
+# resistors' EXTBlock (and rhigh's nSD) that Magic leaves out. The cells' Nx
+# are read from the script's size lines (ce_nx, cb_nx).
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_KL ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
-NPN_NX    := 8 4
+NPN_NX    := $(sort $(shell sed -n 's/^set c[eb]_nx *\([0-9]*\).*/\1/p' layout/gain_row.tcl))
 
 layout: build/gain_row.gds
 
