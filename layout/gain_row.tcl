@@ -9,37 +9,38 @@ set build [lindex $argv end]
 set kit   $::env(PDK_ROOT)/ihp-sg13g2
 
 # ------------------------------------------------------------------------------
-# Sizes (hw/gain_cell.sch, hw/bias_mirror.sch), in um
+# Sizes (hw/gain_cell.sch, hw/bias_mirror.sch, hw/gain_row.spice), in um
 # ------------------------------------------------------------------------------
-# Tap pitch of both lines, as the wire-load estimates of hw/cdtwa.spice took it:
-# four taps at 100 um put vcas, iref and ioff about 300 um along the row.
+# Each size below is the schematic's; a change there is one edit here.
+# Tap pitch of both lines: four taps at 100 um.
 set pitch      100.0
 
 # gain cell
-set cdiv       6.645            ;# Cdiv, square side
-set cpad       3.60             ;# Cpad
-set ccb        25.8             ;# Ccb
-set feed_l     29.2             ;# Rfeed, rppd 0.5 um wide
-set rgx_w      5.0              ;# Rgx
-set rgx_l      0.5
+set cdiv       8.1              ;# Cdiv (C1), square side
+set cpad       3.1              ;# Cpad (C2)
+set ccb        25.8             ;# Ccb (C3)
+set r1_wl      {1.0 1.3}        ;# R1, b to x: w l
+set r3_wl      {1.0 1.66}       ;# R3, vb to x
+set re_wl      {52.0 0.5}       ;# R4 = R_E, e to gnd
+set rgx_wl     {5.0 0.5}        ;# Rgx (R2)
 set ce_nx      8
 set cb_nx      4
 
 # bias mirror
-set ref_nx     1                ;# reference and replica HBTs
-set rmir_l     29.2             ;# R1 to R4, the cell's feed geometry
-set r5_l       46.4
-set r6_l       2335.0           ;# drawn as r6_pieces in series
-set r6_pieces  50
-set r7_l       619.0
+set ref_nx     1                ;# reference HBT (Q1)
+set rmir_l     8.0              ;# R1 to R4, rppd 0.5 um wide
+set r12_l      76.0             ;# R12, rhigh 1 um wide, drawn as r12_pieces
+set r12_pieces 4
+set r13_l      68.0             ;# R13, likewise
+set r13_pieces 4
+set r7_l       619.0            ;# R7, rppd 0.5 um wide
 set r7_pieces  13
 set r8_l       15.0             ;# R8 and R9
 set r10_l      12.4
 set r11_l      1.7
 set c1_side    89.0             ;# above the kit's MIM area limit: drawn as halves
-set c2_side    77.5             ;# likewise
-set c3_side    73.0
 set c4_side    44.7
+set c5_side    36.0
 set m1_wl      {4 4 1}          ;# w l fingers, w of each finger
 set m23_wl     {10 2 2}
 set m4_wl      {17.5 4 1}
@@ -47,20 +48,26 @@ set m5_wl      {20 0.5 5}
 set m6_wl      {20 0.5 20}
 set m7_wl      {15 4 1}
 
+# return network of the row
+set rs_wl      {2.0 2.04}       ;# xrs, vb to bias
+set rz_wl      {40.0 0.5}       ;# xrz1 (bias to vbase), xrz2 (bias to damp)
+set cz_side    163.0            ;# xcz: strips of one MIM each
+set cz_parts   5
+
 # ------------------------------------------------------------------------------
 # Rows of the floor plan (y in um): b taps at y = 0, c taps at the top
 # ------------------------------------------------------------------------------
-set y_cdiv     6.0
-set y_x        12.5             ;# base net run from the feed to the divider
-set y_gnd      22.0             ;# gnd bus, over the CE emitters
+set y_cdiv     6.0              ;# divider; R1 beside it
+set y_gnd      13.0             ;# gnd bus, under R_E
+set y_re       15.2             ;# R_E, under the CE
 set y_ce       22.0
 set y_cb       30.5
 set y_rgx      38.0
+set y_base     43.0             ;# reference base to the mirror block
 set y_vcas     47.0
-set y_vb       51.0
+set y_bias     51.0
 set y_iref     55.0
 set y_ioff     59.0
-set y_base     16.5             ;# reference base to the mirror block
 set y_top      64.0
 set bus_w      1.6
 set tm1_w      2.0              ;# b and c taps: TopMetal1 near its minimum width
@@ -80,8 +87,8 @@ proc wire {layer w x1 y1 x2 y2} {
     rect $layer [expr {$x2 - $h}] [expr {min($y1,$y2) - $h}] [expr {$x2 + $h}] [expr {max($y1,$y2) + $h}]
 }
 
-# via stack centred on (x,y) between metal levels lo and hi (6 = TopMetal1),
-# n cuts in a row, each with its own landing pads
+# via stack centred on (x,y) between metal levels lo and hi (6 = TopMetal1,
+# 7 = TopMetal2), n cuts in a row, each with its own landing pads
 proc vias {lo hi x y {n 1}} {
     for {set level $lo} {$level < $hi} {incr level} {
         if {$level == 5} {
@@ -89,6 +96,11 @@ proc vias {lo hi x y {n 1}} {
             rect metal5 [expr {$x - $pad/2}] [expr {$y - $pad/2}] [expr {$x + $pad/2}] [expr {$y + $pad/2}]
             rect metal6 [expr {$x - $pad/2}] [expr {$y - $pad/2}] [expr {$x + $pad/2}] [expr {$y + $pad/2}]
             rect via5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+            continue
+        }
+        if {$level == 6} {
+            # TopVia2: Magic cuts one 0.9 um via 0.5 um inside a 2 um pad
+            rect via6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
             continue
         }
         set up [expr {$level + 1}]
@@ -145,18 +157,32 @@ proc npn_tab {inst term x1 x2 y_end} {
     rect metal1 $x1 $yb $x2 $y_end
 }
 
-# rppd of width w and length l, vertical; returns its heads' centres, which
-# the generator puts 0.28 um past the ends of the body
-proc rppd {inst x y w l} {
-    device $inst rppd $x $y w $w l $l bar 0 guard 0
-    set dy [expr {$l / 2.0 + 0.28}]
+# resistor (rppd, or rhigh) of width w and length l, vertical; returns its
+# heads' centres, which the generator puts 0.24 um past the ends of the body
+proc rppd {inst x y w l {gen rppd}} {
+    device $inst $gen $x $y w $w l $l bar 0 guard 0
+    set dy [expr {$l / 2.0 + 0.24}]
     return [list [list $x [expr {$y + $dy}]] [list $x [expr {$y - $dy}]]]
+}
+
+# Metal3 strap over a wide resistor's head at (x,y), w long: a Via2 strip along
+# the head's Metal2 (Magic cuts it into vias), the strap reaching `out` um away
+# from the body (dir +1 up)
+proc strap {x y w dir out} {
+    via2_row [expr {$x - $w / 2.0 + 0.1}] [expr {$x + $w / 2.0 - 0.1}] $y
+    rect metal3 [expr {$x - $w / 2.0 + 0.1}] [expr {$y - $dir * 0.185}] [expr {$x + $w / 2.0 - 0.1}] [expr {$y + $dir * $out}]
+}
+
+# Via2 strip on a Metal2 plate, x1 to x2 at height y
+proc via2_row {x1 x2 y} {
+    rect metal2 [expr {$x1 + 0.1}] [expr {$y - 0.2}] [expr {$x2 - 0.1}] [expr {$y + 0.2}]
+    rect via2 [expr {$x1 + 0.2}] [expr {$y - 0.15}] [expr {$x2 - 0.2}] [expr {$y + 0.15}]
 }
 
 # MIM capacitor, top plate on TopMetal1 (C1), bottom plate on Metal5 (C2).
 # The generator stops at 30 um a side, the kit's rule at 5625 um2 of area.
 proc mim {inst x y w l} {
-    device $inst cap_cmim $x $y w $w l $l lmax 100 wmax 100
+    device $inst cap_cmim $x $y w $w l $l lmax 200 wmax 200
 }
 
 # ------------------------------------------------------------------------------
@@ -175,8 +201,8 @@ load gain_row
 # One gain cell, its tap at x = xc
 # ------------------------------------------------------------------------------
 proc gain_cell {k xc} {
-    global cdiv cpad ccb feed_l rgx_w rgx_l ce_nx cb_nx tm1_w
-    global y_cdiv y_x y_gnd y_ce y_cb y_rgx y_vcas y_vb y_top bus_w
+    global cdiv cpad ccb r1_wl r3_wl re_wl rgx_wl ce_nx cb_nx tm1_w
+    global y_cdiv y_gnd y_re y_ce y_cb y_rgx y_vcas y_bias y_top
 
     # divider: Cdiv on the b tap, Cpad beside it, x dropped at xx
     mim cdiv$k $xc $y_cdiv $cdiv $cdiv
@@ -192,25 +218,42 @@ proc gain_cell {k xc} {
     wire metal4 1.0 [expr {$xp + 5.5}] $y_cdiv [expr {$xp + 5.5}] $y_gnd
     vias 3 4 [expr {$xp + 5.5}] $y_gnd
 
-    # CE, centred on the tap, base fed from the divider
+    # R1 across Cdiv, left of it: b on TopMetal1, x under Cdiv on Metal2
+    lassign $r1_wl w l
+    set xr [expr {$xc - 7.5}]
+    lassign [rppd r1_$k $xr $y_cdiv $w $l] top bottom
+    vias 2 6 $xr [lindex $top 1]
+    wire metal6 $tm1_w $xr [lindex $top 1] $xc [lindex $top 1]
+    wire metal2 0.5 $xr [lindex $bottom 1] $xr 2.5
+    wire metal2 0.5 $xr 2.5 $xx 2.5
+    wire metal2 0.5 $xx 2.5 $xx $y_cdiv
+
+    # R_E under the CE: Metal3 straps along both heads, gnd's into the bus
+    lassign $re_wl w l
+    lassign [rppd re$k $xc $y_re $w $l] top bottom
+    strap $xc [lindex $top 1] $w 1 1.5
+    strap $xc [lindex $bottom 1] $w -1 [expr {[lindex $bottom 1] - $y_gnd}]
+
+    # CE, centred on the tap: emitter plate onto the R_E strap, base up from x
     set ce_x [expr {$xc - 0.925 * ($ce_nx - 1)}]
     npn ce$k $ce_nx $ce_x $y_ce
-    wire metal2 0.6 $xx $y_cdiv $xx [expr {$y_ce - 2.2}]
-    vias 1 2 $xx [expr {$y_ce - 2.2}]
     lassign [npn_span ce$k] bx1 bx2
+    via2_row $bx1 $bx2 [expr {$y_ce - 0.3}]
+    via2_row $bx1 $bx2 [expr {$y_ce + 0.3}]
+    rect metal3 $bx1 [lindex $top 1] $bx2 [expr {$y_ce + 0.6}]
+    set yx [expr {$y_ce - 2.2}]
     npn_tab ce$k b [expr {$bx2 - 3}] [expr {$xx + 0.4}] [expr {$y_ce - 2.5}]
+    vias 1 4 $xx $yx
+    wire metal4 0.6 $xx $yx $xx $y_cdiv
 
-    # feed from vb, beside the base: its lower head joins x at once
+    # R3 from bias (TopMetal2 over the row), beside the base: its lower head
+    # joins x at once
+    lassign $r3_wl w l
     set fx [expr {$xc + 12}]
-    lassign [rppd feed$k $fx [expr {$y_x + 1 + $feed_l / 2.0}] 0.5 $feed_l] top bottom
-    wire metal2 0.5 $fx [lindex $bottom 1] $fx $y_x
-    wire metal2 0.5 $fx $y_x $xx $y_x
-    wire metal2 0.5 $fx [lindex $top 1] $fx $y_vb
-    vias 2 3 $fx $y_vb
-
-    # CE emitter to the gnd bus
-    rect metal2 [expr {$bx1 - 3}] [expr {$y_ce - 0.6}] $bx1 [expr {$y_ce + 0.6}]
-    vias 2 3 [expr {$bx1 - 2}] $y_ce 2
+    lassign [rppd r3_$k $fx [expr {$yx + $l / 2.0 + 0.24}] $w $l] top bottom
+    wire metal2 0.5 $fx [lindex $bottom 1] $xx $yx
+    wire metal2 0.5 $fx [lindex $top 1] $fx $y_bias
+    vias 2 7 $fx $y_bias
 
     # CB above the CE; mid joins CE collector to CB emitter
     set cb_x [expr {$xc - 0.925 * ($cb_nx - 1)}]
@@ -220,13 +263,14 @@ proc gain_cell {k xc} {
     rect metal2 [expr {$xc - 0.4}] [expr {$y_ce + 1.8}] [expr {$xc + 0.4}] $y_cb
 
     # CB base (cb, dropped at xb): Rgx to vcas, Ccb to gnd
+    lassign $rgx_wl w l
     lassign [npn_span cb$k] cx1 cx2
     npn_tab cb$k b [expr {$cx2 - 1.5}] $cx2 [expr {$y_cb - 2.4}]
     set rx [expr {$xc + 6.5}]
     set xb [expr {$xc + 10.5}]
     set yb [expr {$y_cb - 2.1}]
     wire metal1 0.6 [expr {$cx2 - 0.75}] $yb $xb $yb
-    lassign [rppd rgx$k $rx $y_rgx $rgx_w $rgx_l] rtop rbottom
+    lassign [rppd rgx$k $rx $y_rgx $w $l] rtop rbottom
     vias 1 2 $xb $yb
     wire metal2 0.6 $xb $yb $xb [lindex $rbottom 1]
     wire metal2 0.4 $rx [lindex $rbottom 1] $xb [lindex $rbottom 1]
@@ -247,11 +291,13 @@ proc gain_cell {k xc} {
     vias 1 6 $xc [expr {$y_cb + 3.6}]
     pin c$k metal6 [expr {$xc - $tm1_w / 2}] [expr {$y_cb + 2.75}] [expr {$xc + $tm1_w / 2}] $y_top
 
-    # probe labels: signoff names the nested nets xcellK_x and xcellK_mid
-    box $xx $y_x $xx $y_x
-    label xcell${k}_x c metal2
+    # probe labels: the row's nets xK, eK, midK (hw/gain_row.spice)
+    box $xc 2.5 $xc 2.5
+    label x$k c metal2
+    box $xc [expr {$y_re + 1.2}] $xc [expr {$y_re + 1.2}]
+    label e$k c metal3
     box $xc [expr {$y_ce + 2.8}] $xc [expr {$y_ce + 2.8}]
-    label xcell${k}_mid c metal2
+    label mid$k c metal2
 }
 
 for {set k 1} {$k <= 4} {incr k} {
@@ -261,25 +307,30 @@ for {set k 1} {$k <= 4} {incr k} {
 # ------------------------------------------------------------------------------
 # Reference HBT between cells 2 and 3, dummies at both ends, substrate taps
 # ------------------------------------------------------------------------------
-# The reference sits at the CEs' height and orientation, under the same gnd bus.
+# The reference sits at the CEs' height and orientation; its emitter drops to
+# the gnd bus, its base rises beside it to the base bus.
 set x_ref [expr {2 * $pitch}]
 npn qref $ref_nx $x_ref $y_ce
 vias 2 3 $x_ref $y_ce
+wire metal3 1.0 $x_ref $y_ce $x_ref $y_gnd
 npn_tab qref c [expr {$x_ref - 0.6}] [expr {$x_ref + 0.6}] [expr {$y_ce + 2.4}]
 vias 1 2 $x_ref [expr {$y_ce + 2.1}]
 wire metal2 0.6 $x_ref [expr {$y_ce + 2.1}] $x_ref $y_iref
 vias 2 3 $x_ref $y_iref
 npn_tab qref b [expr {$x_ref - 0.6}] [expr {$x_ref + 0.6}] [expr {$y_ce - 2.4}]
 vias 1 2 $x_ref [expr {$y_ce - 2.1}]
-wire metal2 0.6 $x_ref [expr {$y_ce - 2.1}] $x_ref $y_base
-vias 2 3 $x_ref $y_base
+set x_refb [expr {$x_ref + 2}]
+wire metal2 0.6 $x_ref [expr {$y_ce - 2.1}] $x_refb $y_base
+vias 2 3 $x_refb $y_base
 
-# dummies: every terminal on gnd
+# dummies: every terminal on gnd, dropped on Metal4 across the R_E straps
 proc dummy {inst x} {
-    global y_ce
+    global y_ce y_gnd
     npn $inst 1 $x $y_ce
     rect metal1 [expr {$x - 0.975}] [expr {$y_ce - 1.26}] [expr {$x + 0.975}] [expr {$y_ce + 1.46}]
-    vias 2 3 $x $y_ce
+    vias 2 4 $x $y_ce
+    wire metal4 0.6 $x $y_ce $x $y_gnd
+    vias 3 4 $x $y_gnd
 }
 dummy qdummy1 [expr {0.5 * $pitch - 17.5}]
 dummy qdummy2 [expr {3.5 * $pitch + 17.5}]
@@ -295,20 +346,90 @@ proc ptap {x y y_bus} {
     wire metal2 0.6 $x $y $x $y_bus
     vias 2 3 $x $y_bus
 }
-ptap [expr {0.5 * $pitch - 27}] $y_ce $y_gnd
-ptap [expr {3.5 * $pitch + 27}] $y_ce $y_gnd
+ptap [expr {0.5 * $pitch - 32}] $y_ce $y_gnd
+ptap [expr {3.5 * $pitch + 32}] $y_ce $y_gnd
+
+# ------------------------------------------------------------------------------
+# Return network, left of the row (hw/gain_row.spice)
+# ------------------------------------------------------------------------------
+# bias is the cells' low-impedance node: a TopMetal2 bus over the row, joined
+# to every R3 and to a plate over xrz1 and xrz2, whose inner heads share one
+# Metal3 plate. xrz1's outer head is vbase (Metal4 to the pin at the b edge),
+# xrz2's is damp (TopMetal1 to the xcz strips, whose bottom plates go to gnd).
+set x_rz    -32.0               ;# centre of xrz1 and xrz2
+set y_rz1   25.0                ;# xrz1: vbase below, bias above
+set y_rz2   35.0                ;# xrz2: bias below, damp above
+set x_czr   -62.0               ;# right edge of the xcz strips
+set y_cz    8.0                 ;# their lower edge
+set y_tm2   {47.0 57.0}         ;# TopMetal2 bias bus along the row
+
+lassign $rz_wl w l
+set xa [expr {$x_rz - $w / 2.0}]
+set xz [expr {$x_rz + $w / 2.0}]
+lassign [rppd rz1 $x_rz $y_rz1 $w $l] top1 bot1
+lassign [rppd rz2 $x_rz $y_rz2 $w $l] top2 bot2
+
+# bias: Metal3 plate over both inner heads, stacks up to TopMetal2
+via2_row [expr {$xa + 0.1}] [expr {$xz - 0.1}] [lindex $top1 1]
+via2_row [expr {$xa + 0.1}] [expr {$xz - 0.1}] [lindex $bot2 1]
+rect metal3 [expr {$xa + 0.1}] [expr {[lindex $top1 1] - 0.185}] [expr {$xz - 0.1}] [expr {[lindex $bot2 1] + 0.185}]
+set y_st [expr {($y_rz1 + $y_rz2) / 2.0}]
+for {set x [expr {$xa + 2}]} {$x <= $xz - 2} {set x [expr {$x + 4}]} {
+    vias 3 7 $x $y_st
+}
+lassign $y_tm2 t1 t2
+rect metal7 $xa [expr {$y_st - 2}] $xz $t2
+rect metal7 $xa $t1 [expr {3.5 * $pitch + 14}] $t2
+box $x_rz $t2 $x_rz $t2
+label bias c metal7
+
+# vbase: Metal3 strap, Via3 strip, Metal4 down to the pin
+strap $x_rz [lindex $bot1 1] $w -1 4.2
+set y_v3 [expr {[lindex $bot1 1] - 3.5}]
+rect metal4 [expr {$xa + 0.1}] [expr {$y_v3 - 0.5}] [expr {$xz - 0.1}] [expr {[lindex $bot1 1] - 0.2}]
+rect via3 [expr {$xa + 0.3}] [expr {$y_v3 - 0.15}] [expr {$xz - 0.3}] [expr {$y_v3 + 0.15}]
+rect metal4 [expr {$x_rz - 5}] 0 [expr {$x_rz + 5}] $y_v3
+pin vbase metal4 [expr {$x_rz - 5}] 0 [expr {$x_rz + 5}] 2
+
+# damp: Metal3 strap, stacks to TopMetal1, across to the xcz strips
+strap $x_rz [lindex $top2 1] $w 1 2.2
+set y_dp [expr {[lindex $top2 1] + 1.4}]
+for {set x [expr {$xa + 2}]} {$x <= $xz - 2} {set x [expr {$x + 4}]} {
+    vias 3 6 $x $y_dp
+}
+set x_dv [expr {$x_czr + 4}]
+wire metal6 3.5 [expr {$xz - 2}] $y_dp $x_dv 3.75
+
+# xcz: strips of one MIM each, top plates joined below on TopMetal1, bottom
+# plates above and at the left on Metal5, down to the gnd bus
+set wz [expr {round($cz_side / $cz_parts / 0.005) * 0.005}]
+set x_czl [expr {$x_czr - $cz_parts * ($wz + 2.4) + 2.4}]
+for {set i 0} {$i < $cz_parts} {incr i} {
+    set xi [expr {$x_czl + $wz / 2.0 + $i * ($wz + 2.4)}]
+    mim cz$i $xi [expr {$y_cz + $cz_side / 2.0}] $wz $cz_side
+    rect metal6 [expr {$xi - 2}] 3.75 [expr {$xi + 2}] [expr {$y_cz + 6}]
+}
+wire metal6 3.5 $x_dv 3.75 [expr {$x_czl + $wz / 2.0}] 3.75
+set y_czt [expr {$y_cz + $cz_side}]
+rect metal5 [expr {$x_czl + 0.3}] [expr {$y_czt - 0.3}] [expr {$x_czr - 0.3}] [expr {$y_czt + 2.5}]
+rect metal5 [expr {$x_czl - 3}] [expr {$y_gnd - 1}] [expr {$x_czl + 0.3}] [expr {$y_czt + 2.5}]
+set x_gz [expr {$x_czl - 1.5}]
+vias 3 5 $x_gz $y_gnd
 
 # ------------------------------------------------------------------------------
 # Bias mirror, beside the row
 # ------------------------------------------------------------------------------
 # Devices stand in one row; every terminal rises on Metal2 to its net's Metal3
 # track above them (a lower terminal first steps left to a lane of its own).
-# The capacitors sit above the tracks and drop to them on Metal4.
+# The capacitors sit above the tracks and drop to them on Metal4. A device is
+# one line of the list below (rchain, mos, mirror_npn, mirror_cap); a new net
+# needs its name in tracks.
 set mx      [expr {4 * $pitch + 12}]
 set y_dev   34.0
 set y_track 72.0
-set tracks  {gnd vcc iref base vb vcas ioff level level_filtered bias
-             source1 source2 tail diode diode_source amp_out}
+# mbias is the mirror's own bias net (xmirror.bias), not the row's bias
+set tracks  {gnd vcc iref base vb ioff level mbias source1 source2 tail
+             diode diode_source amp_out bias}
 set cursor  $mx
 
 proc track_y {net} {
@@ -347,22 +468,26 @@ proc next_x {n_lanes half_width} {
     return $x
 }
 
-# resistor chain of equal rppd pieces, joined top-top, bottom-bottom, ...;
-# nodes: one name per junction from the first bottom head ("-" = internal)
-proc rchain {name w l nodes} {
-    global y_dev
+# resistor chain of equal pieces (gen rppd or rhigh, w wide), joined top-top,
+# bottom-bottom, ...; nodes: one name per junction from the first bottom head
+# ("-" = internal). Heads of a wide piece get Metal3 straps.
+proc rchain {name gen w l nodes} {
+    global y_dev cursor
     set pieces [expr {[llength $nodes] - 1}]
     set lower {}
-    set x0 [next_x 2 0.5]
-    set pitch 1.6
+    set x0 [next_x 2 [expr {$w / 2.0}]]
+    set pitch [expr {$w + 1.1}]
     for {set i 0} {$i < $pieces} {incr i} {
         set x [expr {$x0 + $i * $pitch}]
-        lassign [rppd $name$i $x $y_dev $w $l] top bottom
+        lassign [rppd $name$i $x $y_dev $w $l $gen] top bottom
+        if {$w >= 10} {
+            strap $x [lindex $top 1] $w 1 1.5
+            strap $x [lindex $bottom 1] $w -1 1.5
+        }
         set heads($i,t) $top
         set heads($i,b) $bottom
     }
-    global cursor
-    set cursor [expr {$x0 + ($pieces - 1) * $pitch + 0.5}]
+    set cursor [expr {$x0 + ($pieces - 1) * $pitch + $w / 2.0}]
     for {set j 0} {$j <= $pieces} {incr j} {
         set net [lindex $nodes $j]
         set side [expr {$j % 2 ? "t" : "b"}]
@@ -379,7 +504,7 @@ proc rchain {name w l nodes} {
             lappend lower [list $net $x $y]
         }
     }
-    step_left $x0 $lower
+    step_left [expr {$x0 - $w / 2.0}] $lower
 }
 
 # hv MOS of nf fingers, w each: drains strapped on Metal2 at the top, sources
@@ -470,29 +595,27 @@ proc mirror_cap {inst side parts top bottom} {
     }
 }
 
-# devices, in schematic order
-mirror_npn qlevel $ref_nx vcas vcas level
-rchain  rfeed 0.5 $rmir_l {vb - - ioff base}
-rchain  r5 0.5 $r5_l {level gnd}
-set r6_nodes [concat level [lrepeat [expr {$r6_pieces - 1}] -] level_filtered]
-rchain  r6 0.5 [expr {$r6_l / $r6_pieces}] $r6_nodes
-set r7_nodes [concat vcc [lrepeat [expr {$r7_pieces - 1}] -] bias]
-rchain  r7 0.5 [expr {$r7_l / $r7_pieces}] $r7_nodes
-mos     m1 n {*}$m1_wl bias bias gnd
-mos     m2 n {*}$m23_wl vcc level_filtered source1
+# devices, in schematic order (hw/bias_mirror.sch), then the row's xrs; the
+# reference Q1 stands in the row
+rchain  rfeed rppd 0.5 $rmir_l {vb - - ioff base}
+rchain  r12 rhigh 1.0 [expr {$r12_l / $r12_pieces}] [concat vcc [lrepeat [expr {$r12_pieces - 1}] -] level]
+rchain  r13 rhigh 1.0 [expr {$r13_l / $r13_pieces}] [concat level [lrepeat [expr {$r13_pieces - 1}] -] gnd]
+rchain  r7 rppd 0.5 [expr {$r7_l / $r7_pieces}] [concat vcc [lrepeat [expr {$r7_pieces - 1}] -] mbias]
+mos     m1 n {*}$m1_wl mbias mbias gnd
+mos     m2 n {*}$m23_wl vcc level source1
 mos     m3 n {*}$m23_wl diode iref source2
-rchain  r8 0.5 $r8_l {source1 tail}
-rchain  r9 0.5 $r8_l {source2 tail}
-mos     m4 n {*}$m4_wl tail bias gnd
-rchain  r10 0.5 $r10_l {vcc diode_source}
+rchain  r8 rppd 0.5 $r8_l {source1 tail}
+rchain  r9 rppd 0.5 $r8_l {source2 tail}
+mos     m4 n {*}$m4_wl tail mbias gnd
+rchain  r10 rppd 0.5 $r10_l {vcc diode_source}
 mos     m5 p {*}$m5_wl diode diode diode_source
-rchain  r11 0.5 $r11_l {diode amp_out}
+rchain  r11 rppd 0.5 $r11_l {diode amp_out}
 mos     m6 p {*}$m6_wl vb amp_out vcc
-mos     m7 n {*}$m7_wl vb bias gnd
+mos     m7 n {*}$m7_wl vb mbias gnd
+rchain  rs rppd {*}$rs_wl {vb bias}
 
 mirror_cap c1 $c1_side 2 iref base
-mirror_cap c2 $c2_side 2 level_filtered gnd
-mirror_cap c3 $c3_side 1 level_filtered vcc
+mirror_cap c5 $c5_side 1 level gnd
 mirror_cap c4 $c4_side 1 vb gnd
 
 set x_end [expr {max($cursor, $cap_x) + 3}]
@@ -504,25 +627,27 @@ ptap [expr {$mx - 3}] $y_dev [track_y gnd]
 # ------------------------------------------------------------------------------
 # Row buses into the mirror's tracks, ports and probe labels
 # ------------------------------------------------------------------------------
-set x_start 18.0
+set x_start 8.0
 set i 0
-foreach {net y} [list gnd $y_gnd base $y_base vcas $y_vcas vb $y_vb iref $y_iref ioff $y_ioff] {
+foreach {net y} [list gnd $y_gnd base $y_base bias $y_bias iref $y_iref ioff $y_ioff] {
     set x_drop [expr {$mx - 10 - 1.2 * $i}]
-    set x_from [expr {$net eq "base" ? $x_ref : $x_start}]
+    set x_from [expr {$net eq "base" ? $x_refb : $net eq "gnd" ? $x_gz - 0.5 : $x_start}]
     rect metal3 $x_from [expr {$y - $bus_w / 2}] [expr {$x_drop + 0.4}] [expr {$y + $bus_w / 2}]
     vias 3 4 $x_drop $y
     wire metal4 0.8 $x_drop $y $x_drop [track_y $net]
     vias 3 4 $x_drop [track_y $net]
     incr i
 }
+rect metal3 $x_start [expr {$y_vcas - $bus_w / 2}] [expr {3.5 * $pitch + 8}] [expr {$y_vcas + $bus_w / 2}]
 foreach {net y} [list gnd $y_gnd vcas $y_vcas iref $y_iref ioff $y_ioff] {
     pin $net metal3 $x_start [expr {$y - $bus_w / 2}] [expr {$x_start + 2}] [expr {$y + $bus_w / 2}]
 }
-box $x_start $y_vb [expr {$x_start + 2}] $y_vb
-label vb c metal3
 pin vcc metal3 [expr {$x_end - 2}] [expr {[track_y vcc] - 0.4}] $x_end [expr {[track_y vcc] + 0.4}]
-box [expr {$x_end - 1}] [track_y level] [expr {$x_end - 1}] [track_y level]
-label xmirror_level c metal3
+# the mirror's nets that benches probe keep their names through extraction
+foreach net {vb level amp_out} name {vb xmirror_level xmirror_amp_out} {
+    box [expr {$x_end - 1}] [track_y $net] [expr {$x_end - 1}] [track_y $net]
+    label $name c metal3
+}
 
 # ------------------------------------------------------------------------------
 # Output
