@@ -38,7 +38,7 @@ set r7_pieces  13
 set r8_l       15.0             ;# R8 and R9
 set r10_l      12.4
 set r11_l      1.7
-set c1_side    89.0             ;# above the kit's MIM area limit: drawn as halves
+set c1_side    89.0             ;# above the kit's MIM area limit: drawn as strips
 set c4_side    44.7
 set c5_side    36.0
 set m1_wl      {4 4 1}          ;# w l fingers, w of each finger
@@ -52,7 +52,6 @@ set m7_wl      {15 4 1}
 set rs_wl      {2.0 2.04}       ;# xrs, vb to bias
 set rz_wl      {40.0 0.5}       ;# xrz1 (bias to vbase), xrz2 (bias to damp)
 set cz_side    163.0            ;# xcz: strips of one MIM each
-set cz_parts   5
 
 # ------------------------------------------------------------------------------
 # Rows of the floor plan (y in um): b taps at y = 0, c taps at the top
@@ -183,6 +182,11 @@ proc via2_row {x1 x2 y} {
 # The generator stops at 30 um a side, the kit's rule at 5625 um2 of area.
 proc mim {inst x y w l} {
     device $inst cap_cmim $x $y w $w l $l lmax 200 wmax 200
+}
+
+# equal strips needed for a square MIM of this side, each under the area limit
+proc mim_parts {side} {
+    expr {int(ceil($side * $side / 5600.0))}
 }
 
 # ------------------------------------------------------------------------------
@@ -402,6 +406,7 @@ wire metal6 3.5 [expr {$xz - 2}] $y_dp $x_dv 3.75
 
 # xcz: strips of one MIM each, top plates joined below on TopMetal1, bottom
 # plates above and at the left on Metal5, down to the gnd bus
+set cz_parts [mim_parts $cz_side]
 set wz [expr {round($cz_side / $cz_parts / 0.005) * 0.005}]
 set x_czl [expr {$x_czr - $cz_parts * ($wz + 2.4) + 2.4}]
 for {set i 0} {$i < $cz_parts} {incr i} {
@@ -567,12 +572,13 @@ proc mirror_npn {inst nx c b e} {
     step_left [expr {$x1 - 2.4}] [list [list $e $x1 $y_dev] [list $b [expr {$x1 + 0.6}] [expr {$y_dev - 2.1}]]]
 }
 
-# MIM capacitor above the tracks, split into `parts` equal pieces side by side
-# (the kit limits one MIM to 5625 um2); both plates drop to their tracks
+# MIM capacitor above the tracks, split into equal pieces side by side (the kit
+# limits one MIM to 5625 um2); both plates drop to their tracks
 set cap_x   $mx
 set y_caps  [expr {$y_track + 2.0 * [llength $tracks] + 4}]
-proc mirror_cap {inst side parts top bottom} {
+proc mirror_cap {inst side top bottom} {
     global cap_x y_caps
+    set parts [mim_parts $side]
     set w [expr {round($side / $parts / 0.005) * 0.005}]
     for {set i 0} {$i < $parts} {incr i} {
         set xc [expr {$cap_x + 3 + $w / 2.0 + 0.6}]
@@ -614,9 +620,9 @@ mos     m6 p {*}$m6_wl vb amp_out vcc
 mos     m7 n {*}$m7_wl vb mbias gnd
 rchain  rs rppd {*}$rs_wl {vb bias}
 
-mirror_cap c1 $c1_side 2 iref base
-mirror_cap c5 $c5_side 1 level gnd
-mirror_cap c4 $c4_side 1 vb gnd
+mirror_cap c1 $c1_side iref base
+mirror_cap c5 $c5_side level gnd
+mirror_cap c4 $c4_side vb gnd
 
 set x_end [expr {max($cursor, $cap_x) + 3}]
 foreach net $tracks {
