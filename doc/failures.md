@@ -252,3 +252,13 @@ sp, noise and swing row but four. With the HBT slow and the passives fast at 125
 ff_cold at 12.005 dB, and 1 Ω gives 8.79 dB; the cause is the bias law's current at that crossing, which the
 bias rework owns. Start-up settles in 14.3 to 23.8 µs (five of six above 15 µs, x_hbt_fast_passives_slow_cold last)
 and the mirror loop's phase margin is 42.5° at x_hbt_fast_passives_slow_cold; both belong to the bias.
+
+**10.6 The heavier degeneration taken, with its own currents.** The route of 10.3 stood only on its lower cell
+current, and that current is what the present bias gives once R_E is 8 Ω: the Widlar share of the larger R_E
+lowers the cells to 3.80 (tt), 2.85 (ss_cold), 6.52 (ss_hot), 2.70 (ff_cold) and 5.23 mA (ff_hot), the currents the
+study needed. The cell now has R_E 8 Ω with 400 fF across it, Cdiv 220 fF, R1 125 Ω in rsil, and Rdc is 3 Ω. On
+the schematic (`signoff sim signoff/cdtwa.toml sp noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0
+--schematic`) the passband spans 9.43 dB (ss_cold) to 11.83 dB (ff_hot), NF at 20 GHz is 4.95 to 6.74 dB and the
+supply power falls with the current. With the drawn core's estimated loads (studies/drawn_load.toml, bench
+sp_drawn) it spans 8.87 dB (ss_cold) to 11.21 dB (ff_hot), so the slow cold corner still needs the drawn row's
+base wiring to shrink.
