@@ -41,10 +41,10 @@ C {lab_pin.sym} 20 210 0 1 {name=l11 lab=ioff}
 C {lab_pin.sym} 20 270 0 1 {name=l12 lab=base}
 T {as R1
 ioff lifts the reference base by 12.7k x ioff} -40 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -300 -320 0 0 {name=C1 model=cap_cmim w=89u l=89u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 -320 0 0 {name=C1 model=cap_cmim w=115u l=115u m=1 spiceprefix=X}
 C {lab_pin.sym} -300 -350 0 1 {name=l13 lab=iref}
 C {lab_pin.sym} -300 -290 0 1 {name=l14 lab=base}
-T {12 pF: loop integrator, free of beta} -360 -270 0 0 0.2 0.2 {}
+T {20 pF: loop integrator, free of beta; 49 deg or more} -360 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 660 -600 0 0 {name=R12 w=1u l=76u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 660 -630 0 1 {name=l15 lab=vcc}
 C {lab_pin.sym} 660 -570 0 1 {name=l16 lab=level}
@@ -108,12 +108,13 @@ C {sg13g2_pr/rppd.sym} 2900 -320 0 0 {name=R11 w=0.5u l=1.7u model=rppd body=gnd
 C {lab_pin.sym} 2900 -350 0 1 {name=l55 lab=diode}
 C {lab_pin.sym} 2900 -290 0 1 {name=l56 lab=amp_out}
 T {1k: loop probe point} 2840 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3220 -320 0 0 {name=M6 l=0.5u w=400u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3220 -320 0 0 {name=M6 l=0.5u w=100u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3240 -350 0 1 {name=l57 lab=vcc}
 C {lab_pin.sym} 3200 -320 0 0 {name=l58 lab=amp_out}
-C {lab_pin.sym} 3240 -290 0 1 {name=l59 lab=vb}
+C {lab_pin.sym} 3240 -290 0 1 {name=l59 lab=vg}
 C {lab_pin.sym} 3240 -320 0 1 {name=l60 lab=vcc}
-T {wide: 170 uA of base current at low Vsd} 3160 -270 0 0 0.2 0.2 {}
+T {M6 / 4 in width and current: same Vsg and op-amp balance as the
+old 400u output, so every corner's cell current stays} 3160 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3220 -40 0 0 {name=M7 l=4u w=15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3240 -70 0 1 {name=l61 lab=vb}
 C {lab_pin.sym} 3200 -40 0 0 {name=l62 lab=bias}
@@ -123,4 +124,28 @@ T {bleed, 3.75 x M1: 19 uA} 3160 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3540 -40 0 0 {name=C4 model=cap_cmim w=44.7u l=44.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 3540 -70 0 1 {name=l65 lab=vb}
 C {lab_pin.sym} 3540 -10 0 1 {name=l66 lab=gnd}
-T {3 pF: vb decoupling, below loop pole} 3480 10 0 0 0.2 0.2 {}
+T {3 pF: vb decoupling} 3480 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3860 -320 0 0 {name=R14 w=0.5u l=400u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3860 -350 0 1 {name=l67 lab=vg}
+C {lab_pin.sym} 3860 -290 0 1 {name=l68 lab=gnd}
+T {208k: sets M6 to a quarter of the old output current} 3800 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3860 -600 0 0 {name=M8 l=0.5u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3880 -630 0 1 {name=l69 lab=vcc}
+C {lab_pin.sym} 3840 -600 0 0 {name=l70 lab=vg}
+C {lab_pin.sym} 3880 -570 0 1 {name=l71 lab=vb}
+C {lab_pin.sym} 3880 -600 0 1 {name=l72 lab=gnd}
+T {follower: low-impedance vb, so the pin capacitors
+leave the loop; mA to charge them at power-up} 3800 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 240 0 0 {name=M9 l=0.5u w=200u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 210 0 1 {name=l73 lab=iref}
+C {lab_pin.sym} -320 240 0 0 {name=l74 lab=bias}
+C {lab_pin.sym} -280 270 0 1 {name=l75 lab=gnd}
+C {lab_pin.sym} -280 240 0 1 {name=l76 lab=iref}
+T {clamp: iref at most bias + |Vgs|, less integrator wind-up;
+off by 0.3 V or more once running} -360 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3860 -40 0 0 {name=M10 l=0.5u w=40u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3880 -70 0 1 {name=l77 lab=vb}
+C {lab_pin.sym} 3840 -40 0 0 {name=l78 lab=vg}
+C {lab_pin.sym} 3880 -10 0 1 {name=l79 lab=gnd}
+C {lab_pin.sym} 3880 -40 0 1 {name=l80 lab=vb}
+T {pulls vb down when vg falls below vb - |Vt|; off running} 3800 10 0 0 0.2 0.2 {}

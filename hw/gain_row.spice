@@ -16,8 +16,8 @@ xcell4 b4 c4 bias vcas gnd x4 e4 mid4 gain_cell
 xmirror iref vb vcas vcc gnd ioff bias_mirror
 
 * mirror output into the decoupled return
-* 100 ohm keeps the pin's external capacitor out of the mirror loop; it drops
-* 4 Ib x 100 ohm, which the mirror's replica feed counts.
+* About 300 ohm: it drops 4 Ib x 300 ohm, which the mirror's replica feed
+* counts, so it is part of the bias law; the mirror's follower drives it.
 xrs     vb    bias  gnd   rppd w=2e-6 l=2.04e-6 m=1 b=0
 
 * return network: 5 ohm to the pin, 5 ohm with 40 pF to gnd
