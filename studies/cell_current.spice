@@ -4,6 +4,7 @@
 * ==============================================================================
 
 .include ../hw/cdtwa.spice
+.include ../hw/application.spice
 .param vdd=2.5
 
 * supply through its lead
@@ -11,10 +12,10 @@ vsup    sup   0     {vdd}
 llead   sup   lead  1n
 rlead   lead  vcc   0.2
 
-* amplifier between its terminations
-xdut    in    out   vcc  0  cdtwa
-rsrc    in    0     50
-cblock  out   outx  10n
+* amplifier and its application parts between the terminations
+xdut    in    out   vcc  0  vbase term back vcol  cdtwa
+xapp    rfin  outx  sup  0  in out vbase term back vcol  application
+rsrc    rfin  0     50
 rload   outx  0     50
 
 .control

@@ -33,8 +33,8 @@ GROUPS = {
     "ptat_outputs": {"ptat_bias": ["XM3", "XM4", "XM14", "XR4", "XR5", "XR6", "XR7"]},
     "ptat_opamp": {"ptat_bias": ["XM5", "XM6", "XM7", "XM8", "XM9", "XM10", "XR2", "XR3"]},
     "feeds": {"bias_mirror": ["XR1", "XR2", "XR3", "XR4"], "gain_cell": ["XR1"]},
-    "mirror_opamp": {"bias_mirror": ["XM%d" % k for k in range(1, 8)]
-                     + ["XR7", "XR8", "XR9", "XR10", "XR11", "XR12", "XR13"]},
+    "mirror_opamp": {"bias_mirror": ["XM%d" % k for k in range(1, 11)]
+                     + ["XR7", "XR8", "XR9", "XR10", "XR11", "XR12", "XR13", "XR14"]},
     "cells_ce": {"gain_cell": ["XQ1"]},
     "cells_cb": {"gain_cell": ["XQ2", "XR2"]},
     "cascode_bias": {"cascode_bias": ["*"]},
