@@ -208,3 +208,53 @@ capacitor, the termination's and the input block through the dividers. With 10 n
 takes 13.1 to 25.2 µs (ss_cold last) and at ss_hot the transient gain 4 µs after the ramp is 7.76 dB. Smaller
 capacitors (330 pF, 470 pF, 220 pF) gave 9.70 dB at ss_hot but 8.56 dB at tt, and a 1 kΩ resistor slowed it
 further. The mirror's output stage and loop belong to the start-up redesign.
+
+## 9. Bias, revision 3: the mirror after the compensated divider
+
+Dcop cell currents (ic_min_ma) before this revision, at tt / ss_cold / ss_hot / ff_cold / ff_hot: 4.7496 / 3.5538 /
+7.6429 / 3.4973 / 6.5248 mA; after it 4.7616 / 3.5514 / 7.6837 / 3.4837 / 6.5803 mA (+0.25, -0.07, +0.53, -0.39,
++0.85 %). All runs on the schematic.
+
+**9.1 The mirror's current output put the pin capacitors into its loop (fixed).** M6 sourced vb as a current, so
+the 1 nF at vbase, and the 1 nF at term and the 470 pF input block through the dividers, made vb an integrator
+below about 0.2 MHz with a zero at 300 Ω × C: a pole-zero doublet inside the loop, crossed at 0.19 MHz. The cells'
+current rang for about 5 µs after the ramp (+59 % at 11 µs, -9 % at 15 µs at tt), and M6's 0.5 mA at most
+charged the 2.5 nF at 0.19 V/µs at ss_hot, so the transient gain at 5 µs read 7.80 dB there. An NMOS follower M8
+now drives vb, its gate vg fed by M6 into R14; the capacitors sit behind a source of a few hundred ohms and leave
+the loop. M6 runs at the old output's current density (a quarter of its width and of its current into 208 kΩ),
+so the op-amp keeps its balance and the reference its Vce: the cell currents stay within 0.85 % (above). With M6
+at full width into 18 kΩ the reference's collector rose 0.36 V and the cells lost 3.8 % (its self-heating).
+
+**9.2 The follower first had 34 to 39° of margin (fixed).** With M6 driving a high-impedance gate, its Cgd was
+multiplied by about 50 onto amp_out, a pole near 3 MHz against a 2.2 MHz crossover. A quarter of M6 (and four
+times R14) gave 41 to 46°, C1 from 12 to 20 pF 49.6 to 54.7°.
+
+**9.3 Integrator wind-up overshot vb (fixed in part).** While the capacitors charge, the reference is starved and
+its collector (C1's output) runs to the supply; discharging C1 afterwards needs vb above its target, and the
+follower cannot pull vb down: vb reached 1.17 V and the cells 2 to 3.7 times their current on the 10 µs ramp.
+M9 clamps iref at bias + |Vgs| and M10 pulls vb down once vg falls below it. A clamp gated from the op-amp's
+source (source1) or tail tracks temperature better and met 11.4 to 15.0 µs, but leaked 1.1 to 2.6 % (source1)
+and 8 % (tail) of iref at the hot corners, and broke the ff_cold operating point of the loop bench; not taken.
+
+**9.4 Start-up and the transient gain at 5 µs (open).** Start-up takes 16.5 / 20.5 / 14.5 / 15.4 / 13.5 µs
+(ss_cold last; 15.25 to 15.64 µs over the ten ff_cold samples), the transient gain 9.76 / 8.84 / 9.79 / 9.79 /
+10.19 dB. The mirror is no longer the limit: after a 1 µs ramp vb is flat within 2 µs at every corner, and the
+bases follow through xrs (300 Ω) into the vbase capacitor and, through the dividers, the term capacitor and the
+input block (τ about 1 µs): at tt x1 is 5.5 mV short at 5 µs, and the gain read there at ss_cold is 8.84 dB against
+9.74 dB at 30 µs. The old 11.13 / 11.84 dB at tt / ss_cold were read during the old overshoot (+41 % of cell
+current at 5 µs at tt). xrs drops 4 Ib × 300 Ω, which the bias law counts (by estimate 15 mV of base voltage at tt for 200 Ω less), so it was
+not lowered; smaller board capacitors were not tried in this revision.
+
+**9.5 The power row read the overshoot.** The bench averages from 5 to 6 µs after a 1 µs ramp; the old 64.3 mW at
+tt included the overshoot. It reads 44.5 mW now (73.4 mW at ff_hot).
+
+**9.6 Matching (open, not sized).** `make mismatch-groups` failed at first: studies/cell_current.spice still had
+the old pins; it now carries the application circuit. σ of the mean cell current at ff_hot (ten samples):
+reference 6.12 %, PTAT core 5.97 %, cells' CE 2.39 % (5.59 % for one cell), PTAT op-amp 0.89 %, PTAT outputs
+0.20 %, feeds 0.19 %, mirror op-amp and output 0.09 %, all 9.34 %. The passband under mismatch: 8.81 to 8.99 dB
+at ss_hot (all ten below 9 dB, nominal 9.01 dB) and up to 12.12 dB at ff_hot (one of ten); S21 at 1 GHz 9.98 to
+11.47 dB (met). The reference and the PTAT core were not resized in this revision.
+
+**9.7 Operating point.** sp and dcop at ff_cold over ten mismatch samples now converge, sample 3 included. The
+'temperature limiting function received NaN' note is still printed in most runs; the cause of 7.2 stands and
+nothing was mended.
