@@ -16,12 +16,12 @@ C {iopin.sym} -880 -130 0 0 {name=p6 lab=x}
 C {iopin.sym} -880 -90 0 0 {name=p7 lab=e}
 C {iopin.sym} -880 -50 0 0 {name=p8 lab=mid}
 T {x, e and mid are probe pins: the drawn row keeps their names} -860 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} -600 -150 0 0 {name=R1 w=1e-6 l=16.91e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} -600 -150 0 0 {name=R1 w=1e-6 l=20.0e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 N -600 -180 -600 -200 {lab=b}
 C {lab_pin.sym} -600 -200 0 1 {name=l19 lab=b}
 N -600 -120 -600 -100 {lab=x}
 C {lab_pin.sym} -600 -100 0 1 {name=l20 lab=x}
-T {R1 125 Ohm rsil across Cdiv: compensated divider;
+T {R1 149 Ohm rsil across Cdiv: compensated divider;
 its TC and corner against R3's lower the low band where the high band is low} -630 -75 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} -300 -150 0 0 {name=R3 w=1e-6 l=1.66e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 N -300 -180 -300 -200 {lab=vb}
@@ -46,13 +46,13 @@ C {lab_pin.sym} 300 -200 0 1 {name=l7 lab=vcas}
 N 300 -120 300 -100 {lab=cb}
 C {lab_pin.sym} 300 -100 0 1 {name=l8 lab=cb}
 T {Rgx 40 Ohm: damps the shared vcas net} 270 -75 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} -600 150 0 0 {name=C1 model=cap_cmim w=12.06e-6 l=12.06e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -600 150 0 0 {name=C1 model=cap_cmim w=14.08e-6 l=14.08e-6 m=1 spiceprefix=X}
 N -600 120 -600 100 {lab=b}
 C {lab_pin.sym} -600 100 0 1 {name=l9 lab=b}
 N -600 180 -600 200 {lab=x}
 C {lab_pin.sym} -600 200 0 1 {name=l10 lab=x}
-T {Cdiv 220 fF: M 0.8 against the heavier R_E,
-matches R3 / (R1 + R3) at low frequency} -630 225 0 0 0.25 0.25 {}
+T {Cdiv 300 fF: M 0.77 against the heavier R_E,
+matches R3 / (R1 + R3) at 10 GHz, tt} -630 225 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} -300 150 0 0 {name=C2 model=cap_cmim w=3.1e-6 l=3.1e-6 m=1 spiceprefix=X}
 N -300 120 -300 100 {lab=x}
 C {lab_pin.sym} -300 100 0 1 {name=l11 lab=x}

@@ -312,3 +312,13 @@ the schematic (`signoff sim signoff/cdtwa.toml sp noise --corner tt,ss_cold,ss_h
 supply power falls with the current. With the drawn core's estimated loads (studies/drawn_load.toml, bench
 sp_drawn) it spans 8.87 dB (ss_cold) to 11.21 dB (ff_hot), so the slow cold corner still needs the drawn row's
 base wiring to shrink.
+
+**10.7 The low band sat 1 dB above the middle of the band.** With Cdiv 220 fF and R1 125 Ω the resistive ratio
+R3/(R1 + R3) = 0.80 stood above the capacitive ratio that C_in leaves at 10 GHz, so at tt |S21| fell from 10.5 dB
+below 1 GHz to 9.45 dB at 10 GHz, and with the drawn core's estimated loads ss_cold reached 8.87 dB at 25 GHz. More
+cell current (M3 of ptat_bias 440 µm and 480 µm) raised the whole band but widened its spread (9.19 to 11.64 dB),
+and a smaller ioff widened it further (ff_cold 12.33 dB); a smaller capacitor across R_E (300 and 200 fF) lowered
+the high band at every corner alike. Cdiv 300 fF with R1 149 Ω (rsil, 20 µm) matches the two ratios at 10 GHz at
+tt and gives 9.28 dB (ss_cold) to 11.70 dB (ff_hot) with the estimated loads (studies/drawn_load.toml, bench
+sp_drawn, five corners); on the schematic alone ff_hot reaches 12.30 dB at 35 GHz, which the drawn row's loads
+take back.
