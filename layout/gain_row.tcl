@@ -16,12 +16,14 @@ set kit   $::env(PDK_ROOT)/ihp-sg13g2
 set pitch      100.0
 
 # gain cell
-set cdiv       8.1              ;# Cdiv (C1), square side
+set cdiv       12.06            ;# Cdiv (C1), square side
 set cpad       3.1              ;# Cpad (C2)
 set ccb        25.8             ;# Ccb (C3)
-set r1_wl      {1.0 1.3}        ;# R1, b to x: w l
+set ce_side    16.28            ;# C4 across R_E (Ce)
+set r1_wl      {1.0 16.91}      ;# R1, b to x: w l (rsil)
+set r1_gen     rsil
 set r3_wl      {1.0 1.66}       ;# R3, vb to x
-set re_wl      {52.0 0.5}       ;# R4 = R_E, e to gnd
+set re_wl      {24.89 0.5}      ;# R4 = R_E, e to gnd
 set rgx_wl     {5.0 0.5}        ;# Rgx (R2)
 set ce_nx      8
 set cb_nx      4
@@ -54,20 +56,25 @@ set rz_wl      {40.0 0.5}       ;# xrz1 (bias to vbase), xrz2 (bias to damp)
 set cz_side    163.0            ;# xcz: strips of one MIM each
 
 # ------------------------------------------------------------------------------
-# Rows of the floor plan (y in um): b taps at y = 0, c taps at the top
+# Rows of the floor plan (y in um), from the sizes: b taps at the bottom edge,
+# c taps at the top
 # ------------------------------------------------------------------------------
-set y_cdiv     6.0              ;# divider; R1 beside it
-set y_gnd      13.0             ;# gnd bus, under R_E
-set y_re       15.2             ;# R_E, under the CE
-set y_ce       22.0
-set y_cb       30.5
-set y_rgx      38.0
-set y_base     43.0             ;# reference base to the mirror block
-set y_vcas     47.0
-set y_bias     51.0
-set y_iref     55.0
-set y_ioff     59.0
-set y_top      64.0
+# Cdiv's MIM starts 1.4 um above y = 0; the CE stands 3.6 um above its bottom
+# plate, so the base drops straight onto it. R1 and R3 stand left of the CE,
+# R_E and Ce right of it, Cpad between Cdiv and Ce; the gnd bus runs below all.
+set y_cdiv     [expr {1.4 + $cdiv / 2.0}]
+set y_ce       [expr {$y_cdiv + $cdiv / 2.0 + 4.2}]
+set y_cb       [expr {$y_ce + 7.5}]
+set y_rgx      [expr {$y_cb + 7.5}]
+set y_r1       [expr {$y_ce - 1.14 - [lindex $r1_wl 1] / 2.0 - 0.2}]
+set y_ceb      [expr {$y_ce - 2.6 - $ce_side - 1.2}]   ;# Ce's bottom plate, lower edge
+set y_gnd      [expr {min($y_r1 - [lindex $r1_wl 1] / 2.0 - 0.2 - 0.85, $y_ceb) - 2.2}]
+set y_base     [expr {max($y_ce + 3.1 + $ccb, $y_rgx) + 3.0}]   ;# above Ccb
+set y_vcas     [expr {$y_base + 4.0}]
+set y_bias     [expr {$y_base + 8.0}]
+set y_iref     [expr {$y_base + 12.0}]
+set y_ioff     [expr {$y_base + 16.0}]
+set y_top      [expr {$y_base + 21.0}]
 set bus_w      1.6
 set tm1_w      2.0              ;# b and c taps: TopMetal1 near its minimum width
 
@@ -160,7 +167,8 @@ proc npn_tab {inst term x1 x2 y_end} {
 # heads' centres, which the generator puts 0.24 um past the ends of the body
 proc rppd {inst x y w l {gen rppd}} {
     device $inst $gen $x $y w $w l $l bar 0 guard 0
-    set dy [expr {$l / 2.0 + 0.24}]
+    # rsil's contacts sit 0.2 um past the body, rppd's and rhigh's 0.24 um
+    set dy [expr {$l / 2.0 + ($gen eq "rsil" ? 0.2 : 0.24)}]
     return [list [list $x [expr {$y + $dy}]] [list $x [expr {$y - $dy}]]]
 }
 
@@ -205,59 +213,75 @@ load gain_row
 # One gain cell, its tap at x = xc
 # ------------------------------------------------------------------------------
 proc gain_cell {k xc} {
-    global cdiv cpad ccb r1_wl r3_wl re_wl rgx_wl ce_nx cb_nx tm1_w
-    global y_cdiv y_gnd y_re y_ce y_cb y_rgx y_vcas y_bias y_top
+    global cdiv cpad ccb ce_side r1_wl r1_gen r3_wl re_wl rgx_wl ce_nx cb_nx tm1_w
+    global y_cdiv y_gnd y_ce y_cb y_rgx y_vcas y_bias y_top y_r1
 
-    # divider: Cdiv on the b tap, Cpad beside it, x dropped at xx
-    mim cdiv$k $xc $y_cdiv $cdiv $cdiv
-    pin b$k metal6 [expr {$xc - $tm1_w / 2}] 0 [expr {$xc + $tm1_w / 2}] $y_cdiv
-    set xx [expr {$xc + 8.5}]
-    set xp [expr {$xc + 13.5}]
-    rect metal5 $xc [expr {$y_cdiv - 1}] [expr {$xx + 0.85}] [expr {$y_cdiv + 1}]
-    vias 2 6 $xx $y_cdiv
-    mim cpad$k $xp $y_cdiv $cpad $cpad
-    wire metal6 $tm1_w $xx $y_cdiv $xp $y_cdiv
-    rect metal5 $xp [expr {$y_cdiv - 1}] [expr {$xp + 6}] [expr {$y_cdiv + 1}]
-    vias 4 5 [expr {$xp + 5.5}] $y_cdiv
-    wire metal4 1.0 [expr {$xp + 5.5}] $y_cdiv [expr {$xp + 5.5}] $y_gnd
-    vias 3 4 [expr {$xp + 5.5}] $y_gnd
-
-    # R1 across Cdiv, left of it: b on TopMetal1, x under Cdiv on Metal2
-    lassign $r1_wl w l
-    set xr [expr {$xc - 7.5}]
-    lassign [rppd r1_$k $xr $y_cdiv $w $l] top bottom
-    vias 2 6 $xr [lindex $top 1]
-    wire metal6 $tm1_w $xr [lindex $top 1] $xc [lindex $top 1]
-    wire metal2 0.5 $xr [lindex $bottom 1] $xr 2.5
-    wire metal2 0.5 $xr 2.5 $xx 2.5
-    wire metal2 0.5 $xx 2.5 $xx $y_cdiv
-
-    # R_E under the CE: Metal3 straps along both heads, gnd's into the bus
-    lassign $re_wl w l
-    lassign [rppd re$k $xc $y_re $w $l] top bottom
-    strap $xc [lindex $top 1] $w 1 1.5
-    strap $xc [lindex $bottom 1] $w -1 [expr {[lindex $bottom 1] - $y_gnd}]
-
-    # CE, centred on the tap: emitter plate onto the R_E strap, base up from x
+    # CE, centred on the tap
     set ce_x [expr {$xc - 0.925 * ($ce_nx - 1)}]
     npn ce$k $ce_nx $ce_x $y_ce
     lassign [npn_span ce$k] bx1 bx2
+    set y_bb [expr {$y_ce - 1.14}]
+
+    # Cdiv under the CE: b on its top plate, x its bottom plate, which meets
+    # the base tab through one via stack
+    mim cdiv$k $xc $y_cdiv $cdiv $cdiv
+    set y_m5 [expr {$y_cdiv + $cdiv / 2.0 + 0.6}]
+    set y_xs [expr {$y_m5 - 0.3}]
+    rect metal1 [expr {$xc - 0.6}] [expr {$y_xs - 0.3}] [expr {$xc + 0.6}] [expr {$y_bb - 0.1}]
+    vias 1 5 $xc $y_xs
+
+    # R1 (b to x) and R3 (bias to x) left of the CE; their x heads join the
+    # base bar on Metal1 at its height
+    lassign $r1_wl w l
+    set xr [expr {$bx1 - 3.35 + 0.9 - 1.7}]
+    set xr3 [expr {$xr - 3.0}]
+    lassign [rppd r1_$k $xr $y_r1 $w $l $r1_gen] top bottom
+    rect metal1 [expr {$xr3 - 0.3}] [expr {$y_bb - 0.12}] $bx1 [expr {$y_bb + 0.12}]
+    lassign $r3_wl w l
+    lassign [rppd r3_$k $xr3 [expr {$y_bb + $l / 2.0 + 0.24}] $w $l] rtop rbottom
+    wire metal2 0.5 $xr3 [lindex $rtop 1] $xr3 $y_bias
+    vias 2 7 $xr3 $y_bias
+    # R1's b head: stack to TopMetal1, across to the b tap below Cdiv
+    set y_bh [lindex $bottom 1]
+    vias 2 6 $xr $y_bh
+    set y_bl [expr {min($y_bh, $y_cdiv - $cdiv / 2.0 + 0.2 - 1.7 - $tm1_w / 2)}]
+    wire metal6 $tm1_w $xr $y_bl $xc $y_bl
+    pin b$k metal6 [expr {$xc - $tm1_w / 2}] [expr {$y_gnd - 2.0}] [expr {$xc + $tm1_w / 2}] $y_cdiv
+
+    # Cpad right of Cdiv's top corner: x from Cdiv's bottom plate up through
+    # one TopVia1, 1.64 um clear of Cdiv's top plate
+    set xv [expr {$xc + $cdiv / 2.0 + 2.4}]
+    set xp [expr {$xv + 1.55 + 0.6 + $cpad / 2.0}]
+    set yp [expr {$y_m5 - 0.6 - $cpad / 2.0}]
+    rect metal5 [expr {$xc + $cdiv / 2.0}] [expr {$yp - 0.85}] [expr {$xv + 0.85}] [expr {$yp + 0.85}]
+    vias 5 6 $xv $yp
+    mim cpad$k $xp $yp $cpad $cpad
+    rect metal6 [expr {$xv - 0.85}] [expr {$yp - 0.85}] $xp [expr {$yp + 0.85}]
+
+    # R_E right of the CE: e head up, gnd head down; Ce below it, its bottom
+    # plate joined to Cpad's and to Ccb's
+    lassign $re_wl w l
+    set x_re [expr {$bx2 + 3.35 - 0.9 + 2.3 + $w / 2.0}]
+    set y_re [expr {$y_ce - 1.0}]
+    set xe1 [expr {$x_re - $w / 2.0 + 0.1}]
+    set xe2 [expr {$x_re + $w / 2.0 - 0.1}]
+    lassign [rppd re$k $x_re $y_re $w $l] top bottom
+    strap $x_re [lindex $top 1] $w 1 [expr {$y_ce + 0.5 - [lindex $top 1]}]
+    strap $x_re [lindex $bottom 1] $w -1 [expr {[lindex $bottom 1] - $y_gnd + $::bus_w / 2}]
+    # e: Metal3 plate over the CE's emitter onto R_E's strap
     via2_row $bx1 $bx2 [expr {$y_ce - 0.3}]
     via2_row $bx1 $bx2 [expr {$y_ce + 0.3}]
-    rect metal3 $bx1 [lindex $top 1] $bx2 [expr {$y_ce + 0.6}]
-    set yx [expr {$y_ce - 2.2}]
-    npn_tab ce$k b [expr {$bx2 - 3}] [expr {$xx + 0.4}] [expr {$y_ce - 2.5}]
-    vias 1 4 $xx $yx
-    wire metal4 0.6 $xx $yx $xx $y_cdiv
-
-    # R3 from bias (TopMetal2 over the row), beside the base: its lower head
-    # joins x at once
-    lassign $r3_wl w l
-    set fx [expr {$xc + 12}]
-    lassign [rppd r3_$k $fx [expr {$yx + $l / 2.0 + 0.24}] $w $l] top bottom
-    wire metal2 0.5 $fx [lindex $bottom 1] $xx $yx
-    wire metal2 0.5 $fx [lindex $top 1] $fx $y_bias
-    vias 2 7 $fx $y_bias
+    rect metal3 $bx1 [expr {$y_ce - 0.5}] $xe2 [expr {$y_ce + 0.5}]
+    set x_ce [expr {$xp + $cpad / 2.0 + 1.8 + $ce_side / 2.0}]
+    set y_cem [expr {$y_ce - 2.6 - $ce_side / 2.0}]
+    mim cem$k $x_ce $y_cem $ce_side $ce_side
+    vias 3 6 $x_ce $y_ce
+    wire metal6 2.0 $x_ce $y_ce $x_ce $y_cem
+    set ce_r [expr {$x_ce + $ce_side / 2.0 + 0.6}]
+    set ce_t [expr {$y_cem + $ce_side / 2.0 + 0.6}]
+    rect metal5 [expr {$xp + $cpad / 2.0}] [expr {$yp - 0.8}] $x_ce [expr {$yp + 0.8}]
+    rect metal5 [expr {$x_ce - 0.5}] [expr {$y_gnd - 0.5}] [expr {$x_ce + 0.5}] $y_cem
+    vias 3 5 $x_ce $y_gnd
 
     # CB above the CE; mid joins CE collector to CB emitter
     set cb_x [expr {$xc - 0.925 * ($cb_nx - 1)}]
@@ -280,15 +304,17 @@ proc gain_cell {k xc} {
     wire metal2 0.4 $rx [lindex $rbottom 1] $xb [lindex $rbottom 1]
     wire metal2 0.6 $rx [lindex $rtop 1] $rx $y_vcas
     vias 2 3 $rx $y_vcas
-    set ccx [expr {$xc + 22 + $ccb / 2.0}]
-    mim ccb$k $ccx [expr {$y_cb + 3}] $ccb $ccb
+    # Ccb above R_E, right of the CB; its bottom plate down the right side
+    # to Ce's
+    set ccx [expr {$xb + 2.5 + $ccb / 2.0}]
+    set ccy [expr {$y_ce + 2.5 + $ccb / 2.0}]
+    mim ccb$k $ccx $ccy $ccb $ccb
     vias 2 6 $xb $yb
     wire metal6 2.0 $xb $yb $ccx $yb
-    wire metal6 2.0 $ccx $yb $ccx [expr {$y_cb + 3}]
-    set xg [expr {$ccx + $ccb / 2.0 + 1.5}]
-    rect metal5 $ccx [expr {$y_cb + 2}] [expr {$xg + 1}] [expr {$y_cb + 4}]
-    vias 3 5 $xg [expr {$y_cb + 3}]
-    wire metal3 1.0 $xg [expr {$y_cb + 3}] $xg $y_gnd
+    set xg [expr {max($ccx + $ccb / 2.0, $xe2 + 1.3, $ce_r)}]
+    rect metal5 $x_ce [expr {$ce_t - 2}] [expr {$xg + 0.6}] $ce_t
+    rect metal5 [expr {$xg - 1.0}] [expr {$ce_t - 2}] [expr {$xg + 0.6}] [expr {$ccy - $ccb / 2.0 + 1}]
+    rect metal5 $ccx [expr {$ccy - $ccb / 2.0 - 0.6}] [expr {$xg + 0.6}] [expr {$ccy - $ccb / 2.0 + 1}]
 
     # CB collector up to the c tap on TopMetal1
     npn_tab cb$k c [expr {$xc - 1}] [expr {$xc + 1}] [expr {$y_cb + 4}]
@@ -296,9 +322,9 @@ proc gain_cell {k xc} {
     pin c$k metal6 [expr {$xc - $tm1_w / 2}] [expr {$y_cb + 2.75}] [expr {$xc + $tm1_w / 2}] $y_top
 
     # probe labels: the row's nets xK, eK, midK (hw/gain_row.spice)
-    box $xc 2.5 $xc 2.5
-    label x$k c metal2
-    box $xc [expr {$y_re + 1.2}] $xc [expr {$y_re + 1.2}]
+    box $xc [expr {$y_xs + 0.8}] $xc [expr {$y_xs + 0.8}]
+    label x$k c metal1
+    box $xc [expr {$y_ce + 0.2}] $xc [expr {$y_ce + 0.2}]
     label e$k c metal3
     box $xc [expr {$y_ce + 2.8}] $xc [expr {$y_ce + 2.8}]
     label mid$k c metal2
@@ -336,8 +362,8 @@ proc dummy {inst x} {
     wire metal4 0.6 $x $y_ce $x $y_gnd
     vias 3 4 $x $y_gnd
 }
-dummy qdummy1 [expr {0.5 * $pitch - 17.5}]
-dummy qdummy2 [expr {3.5 * $pitch + 17.5}]
+dummy qdummy1 [expr {0.5 * $pitch - 19}]
+dummy qdummy2 [expr {3.5 * $pitch + 45}]
 
 # substrate tap on gnd, joined to the gnd bus on Metal2
 proc ptap {x y y_bus} {
@@ -351,7 +377,7 @@ proc ptap {x y y_bus} {
     vias 2 3 $x $y_bus
 }
 ptap [expr {0.5 * $pitch - 32}] $y_ce $y_gnd
-ptap [expr {3.5 * $pitch + 32}] $y_ce $y_gnd
+ptap [expr {3.5 * $pitch + 58}] $y_ce $y_gnd
 
 # ------------------------------------------------------------------------------
 # Return network, left of the row (hw/gain_row.spice)
@@ -365,7 +391,7 @@ set y_rz1   25.0                ;# xrz1: vbase below, bias above
 set y_rz2   35.0                ;# xrz2: bias below, damp above
 set x_czr   -62.0               ;# right edge of the xcz strips
 set y_cz    8.0                 ;# their lower edge
-set y_tm2   {47.0 57.0}         ;# TopMetal2 bias bus along the row
+set y_tm2   [list $y_vcas [expr {$y_vcas + 10}]]   ;# TopMetal2 bias bus along the row
 
 lassign $rz_wl w l
 set xa [expr {$x_rz - $w / 2.0}]
@@ -378,11 +404,13 @@ via2_row [expr {$xa + 0.1}] [expr {$xz - 0.1}] [lindex $top1 1]
 via2_row [expr {$xa + 0.1}] [expr {$xz - 0.1}] [lindex $bot2 1]
 rect metal3 [expr {$xa + 0.1}] [expr {[lindex $top1 1] - 0.185}] [expr {$xz - 0.1}] [expr {[lindex $bot2 1] + 0.185}]
 set y_st [expr {($y_rz1 + $y_rz2) / 2.0}]
-for {set x [expr {$xa + 2}]} {$x <= $xz - 2} {set x [expr {$x + 4}]} {
+# TopMetal2 stays under 30 um wide here (no slits): stacks under its middle
+set x_tm2 [expr {min($w, 28.0) / 2.0}]
+for {set x [expr {$x_rz - $x_tm2 + 2}]} {$x <= $x_rz + $x_tm2 - 2} {set x [expr {$x + 4}]} {
     vias 3 7 $x $y_st
 }
 lassign $y_tm2 t1 t2
-rect metal7 $xa [expr {$y_st - 2}] $xz $t2
+rect metal7 [expr {$x_rz - $x_tm2}] [expr {$y_st - 2}] [expr {$x_rz + $x_tm2}] $t2
 rect metal7 $xa $t1 [expr {3.5 * $pitch + 14}] $t2
 box $x_rz $t2 $x_rz $t2
 label bias c metal7
@@ -429,9 +457,9 @@ vias 3 5 $x_gz $y_gnd
 # The capacitors sit above the tracks and drop to them on Metal4. A device is
 # one line of the list below (rchain, mos, mirror_npn, mirror_cap); a new net
 # needs its name in tracks.
-set mx      [expr {4 * $pitch + 12}]
+set mx      [expr {4 * $pitch + 30}]
 set y_dev   34.0
-set y_track 72.0
+set y_track [expr {max(72.0, $y_top + 2)}]
 # mbias is the mirror's own bias net (xmirror.bias), not the row's bias
 set tracks  {gnd vcc iref base vb ioff level mbias source1 source2 tail
              diode diode_source amp_out bias}
