@@ -61,7 +61,8 @@ set cz_side    163.0            ;# xcz: strips of one MIM each
 # ------------------------------------------------------------------------------
 # Cdiv's MIM starts 1.4 um above y = 0; the CE stands 3.6 um above its bottom
 # plate, so the base drops straight onto it. R1 and R3 stand left of the CE,
-# R_E and Ce right of it, Cpad between Cdiv and Ce; the gnd bus runs below all.
+# R_E and Ce right of it, Cpad between Cdiv and Ce, Ccb beyond them; the gnd
+# bus runs below all, the other buses above the CB, so that the c tap is short.
 set y_cdiv     [expr {1.4 + $cdiv / 2.0}]
 set y_ce       [expr {$y_cdiv + $cdiv / 2.0 + 4.2}]
 set y_cb       [expr {$y_ce + 7.5}]
@@ -69,7 +70,7 @@ set y_rgx      [expr {$y_cb + 7.5}]
 set y_r1       [expr {$y_ce - 1.14 - [lindex $r1_wl 1] / 2.0 - 0.2}]
 set y_ceb      [expr {$y_ce - 2.6 - $ce_side - 1.2}]   ;# Ce's bottom plate, lower edge
 set y_gnd      [expr {min($y_r1 - [lindex $r1_wl 1] / 2.0 - 0.2 - 0.85, $y_ceb) - 2.2}]
-set y_base     [expr {max($y_ce + 3.1 + $ccb, $y_rgx) + 3.0}]   ;# above Ccb
+set y_base     [expr {$y_rgx + 5.0}]
 set y_vcas     [expr {$y_base + 4.0}]
 set y_bias     [expr {$y_base + 8.0}]
 set y_iref     [expr {$y_base + 12.0}]
@@ -278,7 +279,6 @@ proc gain_cell {k xc} {
     vias 3 6 $x_ce $y_ce
     wire metal6 2.0 $x_ce $y_ce $x_ce $y_cem
     set ce_r [expr {$x_ce + $ce_side / 2.0 + 0.6}]
-    set ce_t [expr {$y_cem + $ce_side / 2.0 + 0.6}]
     rect metal5 [expr {$xp + $cpad / 2.0}] [expr {$yp - 0.8}] $x_ce [expr {$yp + 0.8}]
     rect metal5 [expr {$x_ce - 0.5}] [expr {$y_gnd - 0.5}] [expr {$x_ce + 0.5}] $y_cem
     vias 3 5 $x_ce $y_gnd
@@ -304,17 +304,15 @@ proc gain_cell {k xc} {
     wire metal2 0.4 $rx [lindex $rbottom 1] $xb [lindex $rbottom 1]
     wire metal2 0.6 $rx [lindex $rtop 1] $rx $y_vcas
     vias 2 3 $rx $y_vcas
-    # Ccb above R_E, right of the CB; its bottom plate down the right side
-    # to Ce's
-    set ccx [expr {$xb + 2.5 + $ccb / 2.0}]
-    set ccy [expr {$y_ce + 2.5 + $ccb / 2.0}]
+    # Ccb right of R_E and Ce, level with Ce; its bottom plate drops to the
+    # gnd bus, its top plate meets cb on TopMetal1 above R_E
+    set ccx [expr {max($xe2 + 0.1, $ce_r) + 2.6 + $ccb / 2.0}]
+    set ccy [expr {$y_cem - $ce_side / 2.0 + $ccb / 2.0}]
     mim ccb$k $ccx $ccy $ccb $ccb
     vias 2 6 $xb $yb
     wire metal6 2.0 $xb $yb $ccx $yb
-    set xg [expr {max($ccx + $ccb / 2.0, $xe2 + 1.3, $ce_r)}]
-    rect metal5 $x_ce [expr {$ce_t - 2}] [expr {$xg + 0.6}] $ce_t
-    rect metal5 [expr {$xg - 1.0}] [expr {$ce_t - 2}] [expr {$xg + 0.6}] [expr {$ccy - $ccb / 2.0 + 1}]
-    rect metal5 $ccx [expr {$ccy - $ccb / 2.0 - 0.6}] [expr {$xg + 0.6}] [expr {$ccy - $ccb / 2.0 + 1}]
+    rect metal5 [expr {$ccx - 0.5}] [expr {$y_gnd - 0.5}] [expr {$ccx + 0.5}] $ccy
+    vias 3 5 $ccx $y_gnd
 
     # CB collector up to the c tap on TopMetal1
     npn_tab cb$k c [expr {$xc - 1}] [expr {$xc + 1}] [expr {$y_cb + 4}]
@@ -339,7 +337,7 @@ for {set k 1} {$k <= 4} {incr k} {
 # ------------------------------------------------------------------------------
 # The reference sits at the CEs' height and orientation; its emitter drops to
 # the gnd bus, its base rises beside it to the base bus.
-set x_ref [expr {2 * $pitch}]
+set x_ref [expr {2 * $pitch + 25}]
 npn qref $ref_nx $x_ref $y_ce
 vias 2 3 $x_ref $y_ce
 wire metal3 1.0 $x_ref $y_ce $x_ref $y_gnd
@@ -363,7 +361,7 @@ proc dummy {inst x} {
     vias 3 4 $x $y_gnd
 }
 dummy qdummy1 [expr {0.5 * $pitch - 19}]
-dummy qdummy2 [expr {3.5 * $pitch + 45}]
+dummy qdummy2 [expr {3.5 * $pitch + 72}]
 
 # substrate tap on gnd, joined to the gnd bus on Metal2
 proc ptap {x y y_bus} {
@@ -377,7 +375,7 @@ proc ptap {x y y_bus} {
     vias 2 3 $x $y_bus
 }
 ptap [expr {0.5 * $pitch - 32}] $y_ce $y_gnd
-ptap [expr {3.5 * $pitch + 58}] $y_ce $y_gnd
+ptap [expr {3.5 * $pitch + 85}] $y_ce $y_gnd
 
 # ------------------------------------------------------------------------------
 # Return network, left of the row (hw/gain_row.spice)
@@ -457,7 +455,7 @@ vias 3 5 $x_gz $y_gnd
 # The capacitors sit above the tracks and drop to them on Metal4. A device is
 # one line of the list below (rchain, mos, mirror_npn, mirror_cap); a new net
 # needs its name in tracks.
-set mx      [expr {4 * $pitch + 30}]
+set mx      [expr {4 * $pitch + 60}]
 set y_dev   34.0
 set y_track [expr {max(72.0, $y_top + 2)}]
 # mbias is the mirror's own bias net (xmirror.bias), not the row's bias
