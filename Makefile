@@ -9,7 +9,7 @@ CORNERS  := tt,ss_cold,ss_hot,ff_cold,ff_hot
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 
-.PHONY: all setup netlists layout layout-png sim test pytest signoff review-run rsil-study crossings plots clean \
+.PHONY: all setup netlists layout layout-png layout-caps sim test pytest signoff review-run rsil-study crossings plots clean \
         mismatch-groups
 
 all: netlists
@@ -59,6 +59,12 @@ build/gain_row.gds: layout/gain_row.tcl layout/extblock.py $(NPN_NX:%=build/layo
 # The picture in doc/ is committed; the GDS is not.
 layout-png: build/gain_row.gds
 	$(PYTHON_KL) layout/png.py build/gain_row.gds doc/gain_row_layout.png 1600
+
+# Wiring capacitance of the RF nets in signoff's extracted row
+CAP_NETS := x1 x2 x3 x4 mid1 mid2 mid3 mid4 e1 e2 e3 e4 b1 b2 b3 b4 c1 c2 c3 c4 bias
+layout-caps: netlists build/gain_row.gds
+	signoff extract signoff/gain_row.toml gain_row
+	$(PYTHON) layout/netcap.py build/extracted/gain_row.spice $(CAP_NETS)
 
 # ------------------------------------------------------------------------------
 # Main job: S-parameters and noise at typical

@@ -252,3 +252,20 @@ sp, noise and swing row but four. With the HBT slow and the passives fast at 125
 ff_cold at 12.005 dB, and 1 Ω gives 8.79 dB; the cause is the bias law's current at that crossing, which the
 bias rework owns. Start-up settles in 14.3 to 23.8 µs (five of six above 15 µs, x_hbt_fast_passives_slow_cold last)
 and the mirror loop's phase margin is 42.5° at x_hbt_fast_passives_slow_cold; both belong to the bias.
+
+## 11. Layout
+
+**11.1 R_E's straps carried no Via2, so e1 to e4 were open.** The straps along R_E's heads were first drawn with
+Via2 painted as 0.19 µm squares, the cut's own size. Magic writes a via layer as cuts fitted inside the painted
+area less its enclosure, so a square of the cut's size gives no cut at all: the GDS held no Via2 on R_E, LVS found
+e1 to e4 open (each emitter on its Metal3 plate alone) and R_E's heads on nets of their own. The straps now paint
+Via2 as a strip 0.3 µm wide along the head's Metal2 (via2_row in layout/gain_row.tcl), which Magic cuts into a row
+of vias; LVS matches. A via drawn in Magic is painted as the area it may fill, never as one cut.
+
+**11.2 A notch in the b tap's TopMetal1.** With the 220 fF Cdiv under the CE, R1's b head reached the tap on a
+TopMetal1 wire 1.4 µm below Cdiv's top plate: one net, but a notch under TM1.b's 1.64 µm. The wire now runs 1.7 µm
+below the plate.
+
+**11.3 The return network's TopMetal2 needed slits.** The row's buses moved up above the larger Ccb, and the
+TopMetal2 riser from xrz1 and xrz2 to the bias bus grew to 40 µm by 35 µm, past Slt.c.TM2 (30 µm without a
+slit). The riser is now 28 µm wide, with the via stacks under it only; the Metal3 plate still joins both heads.
