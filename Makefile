@@ -69,7 +69,7 @@ layout-caps: netlists build/gain_row.gds
 # ------------------------------------------------------------------------------
 # Main job: S-parameters and noise at typical
 # ------------------------------------------------------------------------------
-sim: netlists
+sim: netlists layout
 	-signoff sim $(CONFIG) sp noise --corner tt --samples 0
 	@cat build/signoff/cdtwa.sim.sp+noise/spec/table.md
 
@@ -114,7 +114,7 @@ crossings: netlists
 	    --samples 0 --schematic -j 3 | tee build/crossings.log
 
 # Datasheet figures; doc/plots.py writes doc/sparams.png and doc/noise.png
-plots: netlists
+plots: netlists layout
 	signoff sim $(CONFIG) sp noise --corner $(CORNERS) --samples 0
 	$(PYTHON) doc/plots.py
 

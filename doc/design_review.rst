@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by working concrete cases through it at the worst corners,
 and read a second time once the first circuit was planned (R2). Its two later departures, the output without an
 on-chip DC block and the bias that tracks the HBT's emitter resistance, were reviewed the same way on the simulated
-circuit (R3). Each case that held changed the plan or stands open. The table gives the failing case, its severity,
+circuit (R3). The first cut as landed was reviewed by running its benches, and revision 2 of the plan by estimate
+(R4); revision 2 as built, with its return pins and board parts, was reviewed again by running its benches (R5). Each case that held changed the plan or stands open. The table gives the failing case, its severity,
 the fix or the reason for none, and the test or run that covers it; doc/review.md gives the results.
 
 .. list-table::
@@ -124,4 +125,93 @@ the fix or the reason for none, and the test or run that covers it; doc/review.m
      - Open: a lower divider corner, or a current that does not follow R_ptat's corner. Listed in
        signoff/pending.
      - ``make crossings``
-
+   * - R4.1
+     - The divider's high-pass corner is set by the HBT's r_in at 0.3-0.5 GHz: S21 at 0.1 GHz is −5.6 dB at ss_hot and the group delay varies by 43 ps from 1 to 30 GHz.
+     - high
+     - A compensated divider: R1 across Cdiv, R3 from the base to a decoupled return, R_E in the emitter. The emitter follower was not built (R4.8).
+     - rows f_low_mhz, s21_band_min, s21_band_max, s21_flat from 50 MHz; ``make crossings``
+   * - R4.2
+     - The mirror's level path vb → cells → c0 → vcas → level → mirror is positive feedback behind a 20 µs filter; start-up takes 33.5 µs at ff_cold.
+     - high
+     - The reference's collector target comes from a vcc divider, so no path runs from c0 into the mirror; the filter is gone.
+     - rows startup, startup_mismatch, bias_loop_pm (the cascode probe opens the loop through c0)
+   * - R4.3
+     - Corners spend 2.66 dB of the 3 dB gain window; mismatch leaves it.
+     - high
+     - R_E 8 Ω with 400 fF across it, an rsil upper arm and the ratios matched at 10 GHz; the largest mismatch contributor found group by group.
+     - passband rows and their mismatch rows; ``make mismatch-groups``
+   * - R4.4
+     - The swing bench judged Vce at −0.7 dBm out.
+     - medium
+     - Each tone is scaled from the transient output until its fundamental is within 0.05 dB of 0 dBm, after settling; two windows must agree.
+     - bench swing prints out1_dbm, out20_dbm; row vce
+   * - R4.5
+     - Route (a) makes the bias node carry signal: the gain rises about 6 % per ohm of its impedance.
+     - high
+     - Two return pins: term for the base line's termination, vbase for the dividers (0.3 % an ohm); each with 5 Ω and 5 Ω + 40 pF on chip against its bond wire.
+     - passband rows from 50 MHz; row s11
+   * - R4.6
+     - R1 and R2 noise is weighted by 1/M².
+     - medium
+     - M ≈ 0.77 with R1 149 Ω and R3 499 Ω.
+     - row nf_20g at every corner
+   * - R4.7
+     - The compensation holds at one corner only: C_in's spread moves the high-frequency ratio by ±0.5-0.8 dB.
+     - high
+     - R_E divides C_in's spread by 1 + gm·R_E; R1 in rsil lowers the low-band ratio at the slow corners; the ratios meet at 10 GHz at tt.
+     - rows s21_flat, passband rows at ss_hot and ff_cold
+   * - R4.8
+     - Route (b), a follower, costs noise, power and headroom.
+     - medium
+     - Not built: by estimate NF 9.2 dB at ss_hot, 20 mW more and vb above its headroom at ss_cold.
+     - route study, studies/routes.md
+   * - R4.9
+     - A new follower would stand above the Vce row.
+     - medium
+     - No new npn13G2; the swing bench lists every npn13G2 by node.
+     - row vce
+   * - R4.10
+     - The on-chip collector feed takes 2.9 dB below 300 MHz and Cb opens the back termination below 100 MHz.
+     - high
+     - The collector DC comes from the pin vcol through a 1 µH board choke and an on-chip 40 nH with 500 Ω across it; the back termination returns to the pin back with 10 nF on the board.
+     - bench collector (transimpedance at 50 MHz and 10 GHz); passband rows from 50 MHz
+   * - R5.1
+     - The transient gain 4 µs after the ramp is 7.3 dB at ss_hot: the bias has not settled when the tone starts.
+     - high
+     - The mirror drives vb through a follower and settles before the tone; see R5.2.
+     - row function at every corner
+   * - R5.2
+     - Start-up depends on the board's capacitors: the mirror charges vbase, term and the input block through xrs and the dividers (54.5 µs with 10 nF on vbase and term).
+     - high
+     - The datasheet bounds each pin's capacitor; the mirror's output stage was reworked (doc/failures.md 9 and 12).
+     - row startup; startup with each pin capacitor at 0.5× and 2×, recorded
+   * - R5.3
+     - The mirror loop's margin falls to 41.7° at ff_cold, with the board's 1 nF inside the loop.
+     - high
+     - An NMOS follower drives vb, so the pin's capacitor is outside the loop.
+     - row bias_loop_pm
+   * - R5.4
+     - in and term are DC paths into every base: a DC-coupled 0 V source switches the cells off, one at 1.0 V triples their current.
+     - medium
+     - The datasheet requires the input block and a capacitor only on term.
+     - datasheet, section 1
+   * - R5.5
+     - The datasheet was the first cut's: four pins, in at 0 V, no board parts; vcol at 3.3 V puts the CE at 1.53 V.
+     - medium
+     - Datasheet rewritten: every pin's DC level, range and board part; vcol from the same supply as vcc.
+     - datasheet, sections 1 and 2
+   * - R5.6
+     - The board choke's capacitance sets the band near 1 GHz: with 1 pF the least passband is 8.49 dB at 0.78 GHz (ss_hot), and the group delay deviates by 24 ps at 1 GHz at 0.2 pF.
+     - medium
+     - The datasheet requires a broadband choke of at most 0.2 pF; the group delay is the stretch row's and is recorded, not bound.
+     - sp with the choke at 0.2 pF in every bench; gd_dev_ps printed
+   * - R5.7
+     - Without the term capacitor the base line is unterminated below 100 MHz: 13.0 dB at 50 MHz.
+     - medium
+     - The datasheet requires the term capacitor.
+     - datasheet, section 1
+   * - R5.8
+     - A 0.25 V supply step reaches the 50 Ω load as a 117 mV pulse.
+     - medium
+     - Open with the supply-rejection row: the datasheet states the transfer; a filtered collector supply is left to the application.
+     - bench supply; signoff/pending supply-rejection

@@ -34,13 +34,15 @@ def sparams(target):
     figure, (gain, match) = pyplot.subplots(1, 2, figsize=(9, 3.4), dpi=100)
     for corner in CORNERS:
         freq, s = read_touchstone(run_file("sp", corner, "dut.s2p"))
-        gain.plot(freq / 1e9, db(s[:, 1, 0]), label=corner)
-        match.plot(freq / 1e9, db(s[:, 0, 0]), color=gain.lines[-1].get_color(), label=f"S11 {corner}")
-        match.plot(freq / 1e9, db(s[:, 1, 1]), color=gain.lines[-1].get_color(), linestyle="--")
+        gain.semilogx(freq / 1e9, db(s[:, 1, 0]), label=corner)
+        match.semilogx(freq / 1e9, db(s[:, 0, 0]), color=gain.lines[-1].get_color(), label=f"S11 {corner}")
+        match.semilogx(freq / 1e9, db(s[:, 1, 1]), color=gain.lines[-1].get_color(), linestyle="--")
     gain.axhspan(9, 12, color="0.9", zorder=0)
-    gain.set(xlabel="frequency (GHz)", ylabel="|S21| (dB)", ylim=(0, 15), title="gain")
+    gain.axvspan(0.05, 35, color="0.95", zorder=0)
+    gain.set(xlabel="frequency (GHz)", ylabel="|S21| (dB)", xlim=(1e-3, 100), ylim=(0, 15), title="gain")
     match.axhline(-7, color="0.5", linewidth=0.8)
-    match.set(xlabel="frequency (GHz)", ylabel="dB", ylim=(-40, 0), title="|S11| solid, |S22| dashed")
+    match.set(xlabel="frequency (GHz)", ylabel="dB", xlim=(1e-3, 100), ylim=(-40, 0),
+              title="|S11| solid, |S22| dashed")
     gain.legend(fontsize=7)
     for axes in (gain, match):
         axes.grid(True, alpha=0.3)
