@@ -322,3 +322,49 @@ the high band at every corner alike. Cdiv 300 fF with R1 149 Ω (rsil, 20 µm) m
 tt and gives 9.28 dB (ss_cold) to 11.70 dB (ff_hot) with the estimated loads (studies/drawn_load.toml, bench
 sp_drawn, five corners); on the schematic alone ff_hot reaches 12.30 dB at 35 GHz, which the drawn row's loads
 take back.
+
+## 12. Bias, revision 4: start-up and the mirror's output stage (attempts, nothing taken)
+
+Dcop cell currents (ic_min_ma, schematic) at tt / ss_cold / ss_hot / ff_cold / ff_hot: 3.8025 / 2.8423 / 6.5474 /
+2.6861 / 5.2553 mA; the design is unchanged by this section, so they stand. Start-up 16.78 / 20.78 / 14.25 /
+15.40 / 13.73 µs (15.22 to 15.54 µs over the ten ff_cold samples), the transient gain 9.83 / 9.11 / 10.31 / 9.66 /
+10.21 dB, the mirror loop 51.5 to 56.8° (ss_cold least), power 37.8 mW at tt.
+
+**12.1 Where the start-up time goes (cause found).** A copy of the startup deck with current probes on the PTAT
+output (M3), the reference and the follower showed three parts. (a) Below about 1.8 V (tt) to 2.1 V (ss_cold) of
+the ramp vb cannot exceed vcc − Vgs(M8) while M8 charges the return capacitors, so the reference is starved and
+its collector (C1's top plate) winds up to M9's clamp, 1.66 V (tt) to 1.84 V (ss_cold) against 0.93 V running.
+Unwinding it draws C1·dV/dt through the 17 kΩ replica feed, so the op-amp holds vg at vcc and vb overshoots to
+1.15 V (tt, 9 µs) and 1.14 V (ss_cold, 11 µs); the return capacitors charge to it through xrs. (b) The op-amp
+then swings vg to 0 and the follower turns off: only M7's 19 µA and M10, which conducts only once vg is a |Vtp|
+below vb (a dead band of about 1.7 V), pull vb down, so the 2.5 nF discharge for 3 to 5 µs, vb sags below its
+final value and steps back when vg returns (the step at 17.5 µs at ss_cold). (c) The PTAT's output runs 13 to
+24 % high during the 10 µs ramp (its Miller capacitor to the gnd-referenced first stage must be charged at the
+ramp's rate through the input pair) and falls back within 0.5 µs of its end. In the function bench (1 µs ramp) vb
+is flat by 2 µs at every corner; the bases then follow through xrs and the dividers with τ about 1 µs, 3 mV short
+at 5 µs at ss_cold.
+
+**12.2 A stronger pull-down and a wider follower (attempt 1, not taken).** M7 at 120 µm (0.13 to 0.25 mA) with M8
+at 300 µm gave start-up 13.4 / 15.3 / 14.0 / 12.1 / 11.8 µs, and with M8 at 1000 µm 12.3 / 13.0 / 13.5 / 12.4 /
+11.6 µs, the cell currents within 0.05 %. The mirror loop fell to 20 to 32° and 12 to 20°: with more current the
+follower's gain into xrs and the capacitors rises from about 0.25 to near 1 (the crossover moves from 1.5 to
+2.9 MHz), and a wider M8, or M10 at 400 µm, loads vg, which R14 (208 kΩ) drives. With M8 as drawn, M7 at 30 µm kept 46.3° and gave
+16.0 / 19.2 / 14.2 / 14.6 / 13.1 µs; 60 µm gave 36.8° and 15.1 / 18.1 / 14.3 / 14.0 / 11.9 µs. With M7 at 120 µm and M8
+at 300 µm, C1 at 40 pF gave 31 to 46° and start-up 13.5 to 14.9 µs at the five corners; C1 at 80 pF restored 47 to 60° but
+start-up went back to 15.0 to 16.1 µs, and both are too large to draw.
+
+**12.3 Clamps and the return path (attempt 2, not taken).** An NMOS diode from the reference's collector to its
+base (10 and 40 µm) clamped the collector at base + Vt, 1.56 V at ss_cold: within 0.02 µs of no clamp. xrs at
+150 Ω took 0.2 to 0.7 µs off (ss_cold 14.65 µs with the attempt-1 stage) but moved the cells by +0.9 to +10.7 %
+(ss_hot most, through β); taking 2.26 kΩ off the reference's R4 brought them to −1.8 to +1.3 %, which no single
+feed resistor centres at all five corners.
+
+**12.4 The PTAT's Miller capacitor moved to vcc (attempt 3, not taken).** R3 and C1 of ptat_bias from amp_out
+to vcc (1.9 pF, 9 pF) left the core unstarted at ss_cold for 80 µs: the capacitor holds amp_out at vcc against
+the start-up pull-down. Not taken.
+
+**12.5 What is left.** The start-up needs the wind-up of 12.1 (a) gone without raising the mirror loop's gain: a
+clamp on the reference's collector within about 0.3 V of its running value that does not leak at the hot corners,
+or a pull-down on vb outside the small-signal path (its gate not on vg). The transient gain is met at all five
+corners on the schematic. Matching (the reference and the PTAT core as more unit instances) was not sized in this
+revision; σ of the cells' mean current stands at 9.3 % (note 9.6).
