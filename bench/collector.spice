@@ -19,12 +19,11 @@ itap4   0     c4    dc 0 ac 1
 
 * line with its back termination, feed and application parts; 50 ohm load
 xcol    c1 c2 c3 c4 out c0 vcc 0 back vcol  collector_line
-xapp    rfin  outx  sup  0  in out vbase term back vcol  application
+xapp    rfin  outx  sup  0  in out term back vcol  application
 rload   outx  0     50
 * the input side's pins are not used here
 rfin    rfin  0     50
 rinpin  in    0     1meg
-rbase   vbase 0     1meg
 rterm   term  0     1meg
 
 .control

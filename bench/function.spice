@@ -20,8 +20,8 @@ rsrc    src   rfin  50
 * A flat PWL whose corner repeats every 2 ps from 5 us holds the step to 2 ps.
 vmark   mark  0     pwl(0 0 5u 0 5.000002u 0 r=5u)
 rmark   mark  0     1k
-xdut    in    out   vcc  0  vbase term back vcol  cdtwa
-xapp    rfin  outx  sup  0  in out vbase term back vcol  application
+xdut    in    out   vcc  0  term back vcol  cdtwa
+xapp    rfin  outx  sup  0  in out term back vcol  application
 rload   outx  0     50
 
 .control

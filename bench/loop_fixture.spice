@@ -11,7 +11,7 @@ llead   sup   lead  1n
 rlead   lead  vcc   0.2
 
 * amplifier and its application parts between the terminations
-xdut    in    out   vcc  0  vbase term back vcol  cdtwa
-xapp    rfin  outx  sup  0  in out vbase term back vcol  application
+xdut    in    out   vcc  0  term back vcol  cdtwa
+xapp    rfin  outx  sup  0  in out term back vcol  application
 rsrc    rfin  0     50
 rload   outx  0     50

@@ -15,8 +15,8 @@ rlead   lead  vcc   0.2
 * noiseless source (rf.nf adds its 290 K noise) and noiseless load
 vs      src   0     dc 0 ac 1
 rs      src   rfin  50 noisy=0
-xdut    in    out   vcc  0  vbase term back vcol  cdtwa
-xapp    rfin  outx  sup  0  in out vbase term back vcol  application
+xdut    in    out   vcc  0  term back vcol  cdtwa
+xapp    rfin  outx  sup  0  in out term back vcol  application
 rload   outx  0     50 noisy=0
 
 .control

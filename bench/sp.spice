@@ -13,8 +13,8 @@ llead   sup   lead  1n
 rlead   lead  vcc   0.2
 
 * amplifier and its application parts between the ports
-xdut    in    out   vcc  0  vbase term back vcol  cdtwa
-xapp    rfin  outx  sup  0  in out vbase term back vcol  application
+xdut    in    out   vcc  0  term back vcol  cdtwa
+xapp    rfin  outx  sup  0  in out term back vcol  application
 v1      rfin  0     dc 0 ac 1 portnum 1 z0 50
 v2      outx  0     dc 0 ac 0 portnum 2 z0 50
 

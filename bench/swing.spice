@@ -16,8 +16,8 @@ rlead   lead  vcc   0.2
 vtone1  src1  0     dc 0 ac 1 sin(0 0 1e9)
 vtone2  src   src1  dc 0 sin(0 0 20e9)
 rsrc    src   rfin  50
-xdut    in    out   vcc  0  vbase term back vcol  cdtwa
-xapp    rfin  outx  sup  0  in out vbase term back vcol  application
+xdut    in    out   vcc  0  term back vcol  cdtwa
+xapp    rfin  outx  sup  0  in out term back vcol  application
 rload   outx  0     50
 
 .control

@@ -6,11 +6,11 @@
 * pins. Each low-frequency pin sits behind 0.5 nH and 0.1 ohm of bond wire;
 * each board capacitor has its ESR and ESL (mounting and via included).
 
-.subckt application rfin rfout sup gnd in out vbase term back vcol
+.subckt application rfin rfout sup gnd in out term back vcol
 
-* input DC block, 470 pF broadband: the input sits at the bias return's level
-* The mirror charges it through the dividers at start-up.
-cin     rfin  in1   470p
+* input DC block, 220 pF broadband: the input sits at the bias return's level
+* The mirror charges it through the dividers at start-up, so it is kept small.
+cin     rfin  in1   220p
 lin     in1   in2   30p
 rin     in2   in    0.1
 
@@ -19,18 +19,11 @@ cout    out   out1  10n
 lout    out1  out2  30p
 rout    out2  rfout 0.1
 
-* bias return: 1 nF, X7R 0402
-* The mirror charges this one, the termination's and the input block at
-* start-up through its output stage, so they are kept small.
-lbv     vbase bv1   0.5n
-rbv     bv1   bv2   0.1
-cbv     bv2   bv3   1n
-lbv2    bv3   gnd   0.5n
-
-* base line termination return: 1 nF, X7R 0402
+* base line termination return: 220 pF, C0G 0402
+* The mirror charges it through the dividers at start-up, so it is kept small.
 lbt     term  bt1   0.5n
 rbt     bt1   bt2   0.1
-cbt     bt2   bt3   1n
+cbt     bt2   bt3   220p
 lbt2    bt3   gnd   0.5n
 
 * back termination return: 10 nF, X7R 0402

@@ -41,10 +41,16 @@ C {lab_pin.sym} 20 210 0 1 {name=l11 lab=ioff}
 C {lab_pin.sym} 20 270 0 1 {name=l12 lab=base}
 T {as R1
 ioff lifts the reference base by 12.7k x ioff} -40 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -300 -320 0 0 {name=C1 model=cap_cmim w=115u l=115u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 -320 0 0 {name=C1 model=cap_cmim w=82u l=82u m=1 spiceprefix=X}
 C {lab_pin.sym} -300 -350 0 1 {name=l13 lab=iref}
-C {lab_pin.sym} -300 -290 0 1 {name=l14 lab=base}
-T {20 pF: loop integrator, free of beta; 49 deg or more} -360 -270 0 0 0.2 0.2 {}
+C {lab_pin.sym} -300 -290 0 1 {name=l14 lab=czero}
+T {10 pF: loop integrator, free of beta;
+small, so it winds up little during the ramp} -360 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -300 -40 0 0 {name=R15 w=0.5u l=10u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -300 -70 0 1 {name=l98 lab=czero}
+C {lab_pin.sym} -300 -10 0 1 {name=l99 lab=base}
+T {5.5k in series with C1: a zero under the follower's
+gate pole; mirror loop 75 deg or more} -360 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 660 -600 0 0 {name=R12 w=1u l=76u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 660 -630 0 1 {name=l15 lab=vcc}
 C {lab_pin.sym} 660 -570 0 1 {name=l16 lab=level}

@@ -2,11 +2,11 @@
 * cdtwa.spice  --  capacitive-division traveling-wave amplifier, top level
 * ==============================================================================
 
-.subckt cdtwa in out vcc gnd vbase term back vcol
+.subckt cdtwa in out vcc gnd term back vcol
 
 * lines and cells
 xbase   in b1 b2 b3 b4 gnd term             base_line
-xrow    b1 b2 b3 b4 c1 c2 c3 c4 iref ioff vcas vcc gnd vbase  gain_row
+xrow    b1 b2 b3 b4 c1 c2 c3 c4 iref ioff vcas vcc gnd  gain_row
 xcol    c1 c2 c3 c4 out c0 vcc gnd back vcol  collector_line
 
 * bias

@@ -2,7 +2,7 @@
 * gain_row.spice  --  four gain cells, their bias mirror and return
 * ==============================================================================
 
-.subckt gain_row b1 b2 b3 b4 c1 c2 c3 c4 iref ioff vcas vcc gnd vbase
+.subckt gain_row b1 b2 b3 b4 c1 c2 c3 c4 iref ioff vcas vcc gnd
 
 * cells, one per line tap; each divider's lower arm returns to bias
 * Base, emitter and CE collector come up as nets of the row, so that benches
@@ -20,10 +20,10 @@ xmirror iref vb vcas vcc gnd ioff bias_mirror
 * counts, so it is part of the bias law; the mirror's follower drives it.
 xrs     vb    bias  gnd   rppd w=2e-6 l=2.04e-6 m=1 b=0
 
-* return network: 5 ohm to the pin, 5 ohm with 40 pF to gnd
-* With 1 nH of bond wire and capacitor ESL at the pin, Cz = L / Rz^2 keeps
-* bias at a constant 5 ohm from a few MHz up.
-xrz1    bias  vbase gnd   rppd w=40e-6 l=0.5e-6 m=1 b=0
+* return decoupling: 5 ohm with 40 pF to gnd
+* The dividers' lower arms carry only their own current, so bias needs no pin:
+* a board capacitor there moved the passband by under 0.05 dB but charged
+* slowly at start-up (ss_cold, 16.4 us with 1 nF).
 xrz2    bias  damp  gnd   rppd w=40e-6 l=0.5e-6 m=1 b=0
 xcz     damp  gnd         cap_cmim w=163e-6 l=163e-6 m=1
 

@@ -285,9 +285,9 @@ at ss_hot (both Vce about 0.25 V higher) gave only 0.4 dB more at 30 GHz. The ce
 and 1.8 dB (10 Ω). With the bias as it is, the low band then runs highest at ss_hot (11.1 dB at 1 GHz with 8 Ω).
 R1 in rsil (its +3100 ppm/K and 14 % corner against R3's rppd) lowers the low-band ratio where the high band is low:
 the 1 GHz gain then spans 10.30 to 10.64 dB. With R_E 8 Ω, 400 fF across it, Cdiv 220 fF (M about 0.8), R1 125 Ω
-rsil and Rdc 3 Ω (studies/passband_re8.spice) the passband spans 9.43 dB (ss_cold) to 11.83 dB (ff_hot) on the
+rsil and Rdc 3 Ω (a study copy of the cell, now the product's: 10.6) the passband spans 9.43 dB (ss_cold) to 11.83 dB (ff_hot) on the
 schematic and 8.87 to 11.21 dB with the drawn loads; NF at 20 GHz is 4.9 to 6.7 dB and every other sp row is met.
-It was not taken because the larger R_E lowers the cells' current by 15 to 23 %: 3.80 (tt), 2.85 (ss_cold), 6.52
+It was not taken then because the larger R_E lowers the cells' current by 15 to 23 %: 3.80 (tt), 2.85 (ss_cold), 6.52
 (ss_hot), 2.70 (ff_cold) and 5.23 mA (ff_hot) a cell against 4.75, 3.55, 7.64, 3.50 and 6.52 mA now. Those are the
 currents the figures above need; the bias would have to give them with R_E 8 Ω.
 
@@ -385,3 +385,20 @@ clamp on the reference's collector within about 0.3 V of its running value that 
 or a pull-down on vb outside the small-signal path (its gate not on vg). The transient gain is met at all five
 corners on the schematic. Matching (the reference and the PTAT core as more unit instances) was not sized in this
 revision; σ of the cells' mean current stands at 9.3 % (note 9.6).
+
+## 13. Start-up, revision 5
+
+**13.1 The board's capacitors set the start-up, and the mirror's follower set its margin.** With the follower of
+section 9 the mirror must still charge every capacitor behind `bias` through xrs and the dividers: 1 nF on vbase,
+1 nF on term and the 470 pF input block. At ss_cold the follower cannot lift vb until vdd passes about 2 V, the
+reference starves, its 20 pF integrator winds up, vb then overshoots to 1.15 V and sags back as the follower cuts
+off: start-up took 20.8 µs (`signoff sim signoff/cdtwa.toml startup --corner ss_cold --samples 0 --schematic`).
+Dropping the vbase capacitor and taking 220 pF for term and the input block gave 11.5 to 14.7 µs, but the mirror
+loop fell to 41 to 47°: the vbase capacitor had lowered the follower's gain at the loop's crossover, and with it gone
+the pole at the follower's gate (R14, 208 kΩ, with M8's and M10's gates, near 0.8 MHz) took the margin. A larger
+degeneration of the op-amp's pair or a larger C1 gained only 2 to 5°. A 5.5 kΩ resistor (R15) in series with C1 puts
+a zero under that pole, and C1 could then shrink to 10 pF, which also halves the wind-up: start-up 12.1 to 12.7 µs at
+the five corners and 12.5 to 12.7 µs over the ten ff_cold samples, mirror loop 76 to 78°, cell currents unchanged.
+With 1 nF put back on vbase ss_cold took 16.4 µs again, so the bias node has no pin now: the dividers' lower arms
+carry only their own current, and the pin's capacitor had moved the passband by under 0.05 dB. The term capacitor
+and the input block stay at 220 pF; f_low moved from 6 to 9 MHz down to 2.4 to 3.6 MHz.
