@@ -402,3 +402,11 @@ the five corners and 12.5 to 12.7 µs over the ten ff_cold samples, mirror loop 
 With 1 nF put back on vbase ss_cold took 16.4 µs again, so the bias node has no pin now: the dividers' lower arms
 carry only their own current, and the pin's capacitor had moved the passband by under 0.05 dB. The term capacitor
 and the input block stay at 220 pF; f_low moved from 6 to 9 MHz down to 2.4 to 3.6 MHz.
+
+**13.2 A four-unit reference did not narrow the passband under mismatch (attempt).** `make mismatch-groups` at
+ff_hot with the present cell gives σ of the cells' mean current 5.7 % from the reference HBT, 4.3 % from the PTAT core,
+2.0 % from the cells' own CE (4.6 % for one cell) and 7.2 % in all. Four Nx = 1 reference units at the same density
+(iref, ioff, C1 × 4; the replica feed, R15 and ioff's return / 4) held the cell currents within 1.6 % and started in
+12.0 to 12.7 µs, but the largest |S21| to 35 GHz over ten samples at ff_hot stayed 12.69 dB on the schematic (12.67 dB
+with one unit), the operating point at ff_cold failed and the supply power rose by 8 mW. Not taken: the high band's
+peak under mismatch follows the cells themselves more than the shared reference.
