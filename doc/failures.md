@@ -410,3 +410,12 @@ ff_hot with the present cell gives σ of the cells' mean current 5.7 % from the 
 12.0 to 12.7 µs, but the largest |S21| to 35 GHz over ten samples at ff_hot stayed 12.69 dB on the schematic (12.67 dB
 with one unit), the operating point at ff_cold failed and the supply power rose by 8 mW. Not taken: the high band's
 peak under mismatch follows the cells themselves more than the shared reference.
+
+**13.3 The passband's peak under mismatch is one high-current sample (attempt).** On the extracted row the largest
+|S21| to 35 GHz over ten samples at ff_hot is 12.65 dB, in one sample only (sample 8), whose supply current is 33 %
+above nominal (30.5 against 22.9 mA; σ 2.77 mA over the ten); the nine others stay within 11.25 to 11.98 dB
+(`signoff sim signoff/cdtwa.toml sp --corner tt,ss_hot,ff_hot --samples 10`). A PTAT core of four and thirty-two
+units at the same currents lowered σ of the supply current to 2.41 mA and that sample to 12.51 dB, but lowered the
+nominal cell currents by up to 2.1 % (ss_hot), and with it the least |S21| under mismatch to 9.03 dB. Not taken; the
+row stays listed, with this attempt, 13.2 and 5.1 (four-unit references) and 7.3 (the PTAT core of the revision
+before) recorded.
