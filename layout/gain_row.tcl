@@ -16,11 +16,11 @@ set kit   $::env(PDK_ROOT)/ihp-sg13g2
 set pitch      100.0
 
 # gain cell
-set cdiv       12.06            ;# Cdiv (C1), square side
+set cdiv       14.08            ;# Cdiv (C1), square side
 set cpad       3.1              ;# Cpad (C2)
 set ccb        25.8             ;# Ccb (C3)
 set ce_side    16.28            ;# C4 across R_E (Ce)
-set r1_wl      {1.0 16.91}      ;# R1, b to x: w l (rsil)
+set r1_wl      {1.0 20.0}       ;# R1, b to x: w l (rsil)
 set r1_gen     rsil
 set r3_wl      {1.0 1.66}       ;# R3, vb to x
 set re_wl      {24.89 0.5}      ;# R4 = R_E, e to gnd
@@ -40,19 +40,25 @@ set r7_pieces  13
 set r8_l       15.0             ;# R8 and R9
 set r10_l      12.4
 set r11_l      1.7
-set c1_side    89.0             ;# above the kit's MIM area limit: drawn as strips
+set c1_side    82.0             ;# above the kit's MIM area limit: drawn as strips
 set c4_side    44.7
 set c5_side    36.0
 set m1_wl      {4 4 1}          ;# w l fingers, w of each finger
 set m23_wl     {10 2 2}
 set m4_wl      {17.5 4 1}
 set m5_wl      {20 0.5 5}
-set m6_wl      {20 0.5 20}
+set m6_wl      {20 0.5 5}
 set m7_wl      {15 4 1}
+set m8_wl      {10 0.5 10}       ;# follower, vcc to vb
+set m9_wl      {20 0.5 10}       ;# clamp, iref to gnd
+set m10_wl     {4 0.5 10}        ;# pull-down, vb to gnd
+set r14_l      400.0            ;# R14, rppd 0.5 um wide, vg to gnd
+set r14_pieces 8
+set r15_l      10.0             ;# R15, czero to base
 
 # return network of the row
 set rs_wl      {2.0 2.04}       ;# xrs, vb to bias
-set rz_wl      {40.0 0.5}       ;# xrz1 (bias to vbase), xrz2 (bias to damp)
+set rz_wl      {40.0 0.5}       ;# xrz2, bias to damp
 set cz_side    163.0            ;# xcz: strips of one MIM each
 
 # ------------------------------------------------------------------------------
@@ -381,11 +387,9 @@ ptap [expr {3.5 * $pitch + 85}] $y_ce $y_gnd
 # Return network, left of the row (hw/gain_row.spice)
 # ------------------------------------------------------------------------------
 # bias is the cells' low-impedance node: a TopMetal2 bus over the row, joined
-# to every R3 and to a plate over xrz1 and xrz2, whose inner heads share one
-# Metal3 plate. xrz1's outer head is vbase (Metal4 to the pin at the b edge),
-# xrz2's is damp (TopMetal1 to the xcz strips, whose bottom plates go to gnd).
-set x_rz    -32.0               ;# centre of xrz1 and xrz2
-set y_rz1   25.0                ;# xrz1: vbase below, bias above
+# to every R3 and to a Metal3 strap on xrz2's lower head. xrz2's upper head is
+# damp (TopMetal1 to the xcz strips, whose bottom plates go to gnd).
+set x_rz    -32.0               ;# centre of xrz2
 set y_rz2   35.0                ;# xrz2: bias below, damp above
 set x_czr   -62.0               ;# right edge of the xcz strips
 set y_cz    8.0                 ;# their lower edge
@@ -394,14 +398,11 @@ set y_tm2   [list $y_vcas [expr {$y_vcas + 10}]]   ;# TopMetal2 bias bus along t
 lassign $rz_wl w l
 set xa [expr {$x_rz - $w / 2.0}]
 set xz [expr {$x_rz + $w / 2.0}]
-lassign [rppd rz1 $x_rz $y_rz1 $w $l] top1 bot1
 lassign [rppd rz2 $x_rz $y_rz2 $w $l] top2 bot2
 
-# bias: Metal3 plate over both inner heads, stacks up to TopMetal2
-via2_row [expr {$xa + 0.1}] [expr {$xz - 0.1}] [lindex $top1 1]
-via2_row [expr {$xa + 0.1}] [expr {$xz - 0.1}] [lindex $bot2 1]
-rect metal3 [expr {$xa + 0.1}] [expr {[lindex $top1 1] - 0.185}] [expr {$xz - 0.1}] [expr {[lindex $bot2 1] + 0.185}]
-set y_st [expr {($y_rz1 + $y_rz2) / 2.0}]
+# bias: Metal3 strap below the lower head, stacks up to TopMetal2
+strap $x_rz [lindex $bot2 1] $w -1 4.2
+set y_st [expr {[lindex $bot2 1] - 2.2}]
 # TopMetal2 stays under 30 um wide here (no slits): stacks under its middle
 set x_tm2 [expr {min($w, 28.0) / 2.0}]
 for {set x [expr {$x_rz - $x_tm2 + 2}]} {$x <= $x_rz + $x_tm2 - 2} {set x [expr {$x + 4}]} {
@@ -412,14 +413,6 @@ rect metal7 [expr {$x_rz - $x_tm2}] [expr {$y_st - 2}] [expr {$x_rz + $x_tm2}] $
 rect metal7 $xa $t1 [expr {3.5 * $pitch + 14}] $t2
 box $x_rz $t2 $x_rz $t2
 label bias c metal7
-
-# vbase: Metal3 strap, Via3 strip, Metal4 down to the pin
-strap $x_rz [lindex $bot1 1] $w -1 4.2
-set y_v3 [expr {[lindex $bot1 1] - 3.5}]
-rect metal4 [expr {$xa + 0.1}] [expr {$y_v3 - 0.5}] [expr {$xz - 0.1}] [expr {[lindex $bot1 1] - 0.2}]
-rect via3 [expr {$xa + 0.3}] [expr {$y_v3 - 0.15}] [expr {$xz - 0.3}] [expr {$y_v3 + 0.15}]
-rect metal4 [expr {$x_rz - 5}] 0 [expr {$x_rz + 5}] $y_v3
-pin vbase metal4 [expr {$x_rz - 5}] 0 [expr {$x_rz + 5}] 2
 
 # damp: Metal3 strap, stacks to TopMetal1, across to the xcz strips
 strap $x_rz [lindex $top2 1] $w 1 2.2
@@ -460,7 +453,7 @@ set y_dev   34.0
 set y_track [expr {max(72.0, $y_top + 2)}]
 # mbias is the mirror's own bias net (xmirror.bias), not the row's bias
 set tracks  {gnd vcc iref base vb ioff level mbias source1 source2 tail
-             diode diode_source amp_out bias}
+             diode diode_source amp_out vg czero bias}
 set cursor  $mx
 
 proc track_y {net} {
@@ -539,8 +532,9 @@ proc rchain {name gen w l nodes} {
 }
 
 # hv MOS of nf fingers, w each: drains strapped on Metal2 at the top, sources
-# at the bottom, gates joined by the generator and taken up from the top
-proc mos {inst type w l nf d g s} {
+# at the bottom, gates joined by the generator and taken up from the top; a
+# PMOS's n-well is its own, tied to body (vcc unless given)
+proc mos {inst type w l nf d g s {body vcc}} {
     global y_dev
     set pitch [expr {$l + 0.38}]
     set half [expr {$nf * $pitch / 2.0 + 0.6}]
@@ -565,13 +559,12 @@ proc mos {inst type w l nf d g s} {
     rise $g $xg $yg
     rise $d [expr {$x2 + 0.45}] $yd
     step_left [expr {$x1 - 0.3}] [list [list $s $x1 $ys]]
-    # body tap beside the device: n-well tap on vcc, or substrate tap on gnd
+    # body tap beside the device: n-well tap on body, or substrate tap on gnd
     # (the kit's latch-up rule wants one within 20 um of every n+ region)
     set xt [expr {$x + $half + 1.5}]
     if {$type eq "p"} {
         rect nwell [expr {$x - $half - 1.0}] [expr {$ys - 1.5}] [expr {$xt + 1.5}] [expr {$yd + 1.8}]
         set diff hvnsubdiff
-        set body vcc
     } else {
         set diff psubdiff
         set body gnd
@@ -642,11 +635,16 @@ mos     m4 n {*}$m4_wl tail mbias gnd
 rchain  r10 rppd 0.5 $r10_l {vcc diode_source}
 mos     m5 p {*}$m5_wl diode diode diode_source
 rchain  r11 rppd 0.5 $r11_l {diode amp_out}
-mos     m6 p {*}$m6_wl vb amp_out vcc
+mos     m6 p {*}$m6_wl vg amp_out vcc
 mos     m7 n {*}$m7_wl vb mbias gnd
+mos     m8 n {*}$m8_wl vcc vg vb
+mos     m9 p {*}$m9_wl gnd mbias iref iref
+mos     m10 p {*}$m10_wl gnd vg vb vb
+rchain  r14 rppd 0.5 [expr {$r14_l / $r14_pieces}] [concat vg [lrepeat [expr {$r14_pieces - 1}] -] gnd]
+rchain  r15 rppd 0.5 $r15_l {czero base}
 rchain  rs rppd {*}$rs_wl {vb bias}
 
-mirror_cap c1 $c1_side iref base
+mirror_cap c1 $c1_side iref czero
 mirror_cap c5 $c5_side level gnd
 mirror_cap c4 $c4_side vb gnd
 
