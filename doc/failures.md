@@ -340,6 +340,15 @@ below the plate.
 TopMetal2 riser from xrz1 and xrz2 to the bias bus grew to 40 µm by 35 µm, past Slt.c.TM2 (30 µm without a
 slit). The riser is now 28 µm wide, with the via stacks under it only; the Metal3 plate still joins both heads.
 
+**11.4 On the extracted row the mirror's loop bench finds no operating point at ff_cold.** With the follower M8,
+the clamp M9 and the pull-down M10 drawn (each PMOS in an n-well of its own, tied to its source), `signoff sim
+signoff/cdtwa.toml loop --corner ff_cold --samples 0` stops in the mirror probe's deck: gmin and source stepping
+fail, then the transient fallback ('timestep too small'; the HBTs' self-heating limiter is handed NaN). The ptat and
+cascode decks converge there, the other four corners give the mirror 78.0 to 86.0°, and the schematic 77.3° at
+ff_cold. The extraction's floating resistor-body nodes are not the cause: the deck without them failed alike. Besides
+its capacitance the extracted row splits each MOS into its fingers, each with its own junction areas; whether that
+is the cause was not tried. Cause not found; the row stays in signoff/pending.
+
 ## 12. Bias, revision 4: start-up and the mirror's output stage (attempts, nothing taken)
 
 Dcop cell currents (ic_min_ma, schematic) at tt / ss_cold / ss_hot / ff_cold / ff_hot: 3.8025 / 2.8423 / 6.5474 /
