@@ -61,7 +61,7 @@ layout-png: build/gain_row.gds
 	$(PYTHON_KL) layout/png.py build/gain_row.gds doc/gain_row_layout.png 1600
 
 # Wiring capacitance of the RF nets in signoff's extracted row
-CAP_NETS := x1 x2 x3 x4 mid1 mid2 mid3 mid4 e1 e2 e3 e4 b1 b2 b3 b4 c1 c2 c3 c4 bias
+CAP_NETS := x1 x2 x3 x4 mid1 mid2 mid3 mid4 e1 e2 e3 e4 b1 b2 b3 b4 c1 c2 c3 c4 bias vb
 layout-caps: netlists build/gain_row.gds
 	signoff extract signoff/gain_row.toml gain_row
 	$(PYTHON) layout/netcap.py build/extracted/gain_row.spice $(CAP_NETS)
