@@ -15,3 +15,10 @@ xdut    in    out   vcc  0  term back vcol  cdtwa
 xapp    rfin  outx  sup  0  in out term back vcol  application
 rsrc    rfin  0     50
 rload   outx  0     50
+
+* starting point of the operating point
+* With the mirror's probe in place on the extracted row at ff_cold, gmin and source
+* stepping end on NaN from the HBTs' self-heating limiter (doc/failures.md 11.4);
+* starting vb and iref near their running values lets it converge. The values
+* steer only the first iteration: the figures at the other corners do not move.
+.nodeset v(xdut.xrow.vb)=0.9 v(xdut.iref)=0.95
