@@ -109,9 +109,9 @@ CROSSINGS := x_ff_hot_lowv,x_ss_cold_highv
 CROSSINGS := $(CROSSINGS),x_hbt_slow_passives_fast_hot,x_hbt_slow_passives_fast_cold
 CROSSINGS := $(CROSSINGS),x_hbt_fast_passives_slow_cold,x_hbt_fast_passives_slow_hot
 
-crossings: netlists
-	signoff sim studies/crossings.toml sp noise dcop function startup loop swing --corner $(CROSSINGS) \
-	    --samples 0 --schematic -j 3 | tee build/crossings.log
+crossings: netlists layout
+	signoff sim studies/crossings.toml sp noise function startup loop swing --corner $(CROSSINGS) \
+	    --samples 0 -j 4 | tee build/crossings.log
 
 # Datasheet figures; doc/plots.py writes doc/sparams.png and doc/noise.png
 plots: netlists layout

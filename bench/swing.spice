@@ -32,9 +32,9 @@ set stack = ( $stack v(xdut.xptat.branch_a) v(xdut.xptat.array) v(xdut.vcas)-v(x
 
 * the bias must have started
 op
-let idd = -i(vsup)
-if idd < 10m
-  echo Error: the bias did not start, the supply draws less than 10 mA
+let ve1 = v(xdut.xrow.e1)
+if ve1 < 5m
+  echo Error: the bias did not start, cell 1's emitter sits below 5 mV
 end
 
 * first guesses from the small-signal gain: 0.3162 V peak is 0 dBm in 50 ohm

@@ -2,64 +2,76 @@
 
 cdtwa is a 50 Ω broadband gain block for the receive path of a 100 Gb/s-class optical receiver, placed after the
 TIA. It is a capacitive-division traveling-wave amplifier in IHP SG13G2: four npn13G2 cascode cells between a base
-line and a collector line of lumped spirals, each cell's input divided by a series cap_cmim so that its loading on
-the base line falls by M ≈ 0.40. It runs from 2.25 to 2.75 V and -40 to 125 °C, gives 9 to 12 dB of flat gain to
-at least 35 GHz at every corner, and biases itself from a PTAT reference through a mirror that makes the cells'
-current track the HBT's emitter resistance.
+line and a collector line of lumped spirals. Each cell's input is a compensated divider, a series cap_cmim with an
+rsil resistor across it and an rppd lower arm, so that its loading on the base line falls while the gain holds
+from a few MHz up. It runs from 2.25 to 2.75 V and -40 to 125 °C, gives 9 to 12 dB of flat gain from 50 MHz to
+beyond 35 GHz at every corner, and biases itself from a PTAT reference through a mirror whose follower drives the
+cells' bias return. The gain cells and the mirror (gain_row) are drawn in Magic and extracted.
 
 ```
- in ──Lb/2── b1 ──Lb── b2 ──Lb── b3 ──Lb── b4 ──Lb/2── Rt ── gnd                        base_line
-             │         │         │         │
-       ┌─────┴─────────┴─────────┴─────────┴─────┐  vb  ┌─────────────┐ iref, ioff ┌───────────┐
-       │ gain_row: 4 × gain_cell                 │◄─────│ bias_mirror │◄───────────│ ptat_bias │
-       │ (Cdiv, Cpad, rppd feed, CE + CB npn13G2)│      └─────────────┘            └─────┬─────┘
-       │                                         │◄──── vcas ── cascode_bias ◄──── icas ─┘
-       └─────┬─────────┬─────────┬─────────┬─────┘                   ▲ senses c0 (RC)
-             c1        c2        c3        c4
- gnd ─Cb─Rb─ c0 ──Lc/2── c1 ──Lc── c2 ──Lc── c3 ──Lc── c4 ──Lc/2── out ── external DC block
-             └── Liso ── Rdc ── Lch ── vcc (damped decoupling to gnd)                     collector_line
+            220 pF
+ rfin ──┤├── in ──Lb/2── b1 ──Lb── b2 ──Lb── b3 ──Lb── b4 ──Lb/2── Rt ── term ──┤├ 220 pF    base_line
+                         │         │         │         │
+       ┌─────────────────┴─────────┴─────────┴─────────┴──┐  ┌─────────────┐ iref, ioff ┌───────────┐
+       │ gain_row, drawn: 4 × gain_cell + bias_mirror     │  │ bias_mirror │◄───────────│ ptat_bias │
+       │ cell: Cdiv ∥ R1 (rsil), R3 to bias, Cpad,        │◄─┤ follower,   │            └─────┬─────┘
+       │       CE + R_E ∥ Ce, CB                          │  │ xrs → bias  │                  │ icas
+       │                                                  │◄── vcas ── cascode_bias ◄────────┘
+       └───────┬─────────┬─────────┬─────────┬────────────┘                ▲ senses c0 (RC)
+               c1        c2        c3        c4
+ back ─Rb─ c0 ──Lc/2── c1 ──Lc── c2 ──Lc── c3 ──Lc── c4 ──Lc/2── out ──┤├ 10 nF ── rfout     collector_line
+ (10 nF)    └── Liso ── Rdc ── Lch ── vcol ── 1 µH board choke ── supply
 ```
 
 ## Results
 
 The table gives the worst value of each row over the five corners (tt; ss and ff at both temperature ends and their
-supply end), from `signoff run signoff/cdtwa.toml` on the schematic with wire-load estimates. No layout is
-extracted yet, and the model rows have no bench yet.
+supply end), from `signoff run signoff/cdtwa.toml` with gain_row drawn and extracted and the other blocks as
+schematics, and with the board parts of hw/application.spice in every bench. The drawn core alone passes
+`signoff run signoff/gain_row.toml` (DRC, LVS, S21 at 1 GHz at the five corners). The model rows have no bench yet.
 
 | row | limit | worst | at | status |
 |---|---|---|---|---|
-| S21 at 1 GHz | 9 to 12 dB | 10.12 / 10.74 dB | ss_hot, ff_cold / tt | met |
-| 3 dB bandwidth | ≥ 35 GHz | 94.6 GHz | ss_hot | met |
-| largest S11, 1-30 GHz | ≤ −7 dB | −18.8 dB | ss_hot | met |
-| largest S22, 1-30 GHz | ≤ −7 dB | −17.2 dB | ff_cold | met |
-| noise figure at 20 GHz (.noise) | ≤ 9 dB | 6.60 dB | ss_hot | met |
-| least μ, 0.1-100 GHz | ≥ 1.05 | 2.18 | ss_cold | met |
-| largest npn13G2 Vce, 0 dBm out, 2.75 V | ≤ 1.5 V | 1.36 V | ff, -40 °C | met |
-| supply power | ≤ 80 mW | 45.9 mW | tt | met |
-| transient gain, -20 dBm at 10 GHz after power-up | ≥ 9 dB | 9.82 dB | ff_cold | met |
-| start-up settling from a 10 µs ramp | ≤ 15 µs | 33.5 µs | ff_cold | missed |
-| bias loop phase margin | ≥ 45° | 72.6° | ff_cold | met |
-| S21 at 1 GHz, 10 mismatch samples | 9 to 12 dB | 10.18 / 11.47 dB | tt | met |
-| least / largest S21, 1-35 GHz (own rows) | 9 to 12 dB | 9.16 / 11.82 dB | ss_hot / ff_hot | met |
-| flatness, 1-35 GHz (own row) | ≤ 3 dB | 1.94 dB | ss_hot | met |
-| least / largest S21, 1-35 GHz, 10 mismatch samples (own rows) | 9 to 12 dB | 8.70 / 12.59 dB | ss_hot / ff_hot | missed |
-| start-up settling, 10 mismatch samples (own row) | ≤ 15 µs | 38.2 µs | ff_cold | missed |
+| S21 at 1 GHz | 9 to 12 dB | 10.02 / 10.40 dB | ff_hot / ff_cold | met |
+| 3 dB bandwidth | ≥ 35 GHz | 81.7 GHz | ss_hot | met |
+| largest S11, 1-30 GHz | ≤ −7 dB | −10.4 dB | ss_hot | met |
+| largest S22, 1-30 GHz | ≤ −7 dB | −19.1 dB | ss_hot | met |
+| noise figure at 20 GHz (.noise) | ≤ 9 dB | 6.62 dB | ss_hot | met |
+| least μ, 0.1-100 GHz | ≥ 1.05 | 1.74 | ss_cold | met |
+| largest npn13G2 Vce, 0 dBm out, 2.75 V | ≤ 1.5 V | 1.40 V | ff, -40 °C | met |
+| supply power | ≤ 80 mW | 41.8 mW | tt | met |
+| transient gain, -20 dBm at 10 GHz after power-up | ≥ 9 dB | 9.41 dB | ss_cold | met |
+| start-up settling from a 10 µs ramp | ≤ 15 µs | 12.65 µs | ss_hot | met |
+| bias loop phase margin | ≥ 45° | 75.3° | ff_cold | met |
+| S21 at 1 GHz, 10 mismatch samples | 9 to 12 dB | 10.01 / 11.17 dB | tt | met |
+| f_low, 3 dB below the 10 GHz gain (own row) | ≤ 50 MHz | 3.2 MHz | ss_hot | met |
+| least / largest S21, 50 MHz-35 GHz (own rows) | 9 to 12 dB | 9.14 / 11.64 dB | ss_cold / ff_hot | met |
+| flatness, 50 MHz-35 GHz (own row) | ≤ 3 dB | 2.09 dB | ff_hot | met |
+| least S21, 50 MHz-35 GHz, 10 mismatch samples (own row) | ≥ 9 dB | 9.14 dB | ss_hot | met |
+| largest S21, 50 MHz-35 GHz, 10 mismatch samples (own row) | ≤ 12 dB | 12.65 dB | ff_hot, 1 sample | missed |
+| start-up settling, 10 mismatch samples (own row) | ≤ 15 µs | 12.67 µs | ff_cold | met |
 | model against transistors at 20 GHz | ≤ 0.7 dB | | | not built |
 
-What is not met or not built yet is listed in signoff/pending, which CI prints. The datasheet is doc/datasheet.md;
-the review table is doc/review.md; design failures and their fixes are in doc/failures.md.
+The transistors' group delay varies by 10.8 (ff_cold) to 16.3 ps (ss_hot) about its mean from 1 to 30 GHz
+(gd_dev_ps of bench sp in the same run; 12.9 ps at tt, where the first cut gave 42.6 ps); the specification's
+±6 ps row is the model's. What is not met or not built yet is listed in signoff/pending, which CI prints. The
+datasheet is doc/datasheet.md, the review table doc/review.md, the design review doc/design_review.rst, and design
+failures with their fixes are in doc/failures.md.
 
 ## Set-up and tests
 
-The project needs ngspice, xschem, GNU make, Python 3 with pip, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and
-the sign-off command `signoff`, which runs the benches at every corner and judges each row. Only the last line of
+The project needs ngspice, xschem, Magic, KLayout's Python module in `$PYTHON_EXE` (for the kit's npn13G2 PCells),
+GNU make, Python 3 with pip, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and the sign-off command `signoff`,
+which runs the benches at every corner, checks the drawn core's DRC and LVS and judges each row. Only the last line of
 `signoff run`, SIGNOFF PASS, is signed off; SIGNOFF OPEN means every failure is on the pending list.
 
-Set up, then run the main job (S-parameters and noise at the typical corner, with the results table):
+Set up, then run the main job (S-parameters and noise at the typical corner on the extracted core, with the
+results table):
 
     make setup sim
 
-Run the tests (known answers of the RF measurement code, then the whole sign-off):
+Run the tests (known answers of the RF measurement code, then the whole sign-off of both configurations,
+signoff/cdtwa.toml and signoff/gain_row.toml):
 
     make test
 
@@ -67,13 +79,18 @@ Run the tests (known answers of the RF measurement code, then the whole sign-off
 
 | folder | contents |
 |---|---|
-| hw/ | leaves in xschem (gain_cell, bias_mirror, base_line, collector_line, ptat_bias, cascode_bias), gain_row and the top cdtwa in SPICE, the spiral model |
-| bench/ | ngspice decks: sp, noise, swing, power, function, startup, dcop, supply, dcload, and the loop fixture |
+| hw/ | leaves in xschem (gain_cell, bias_mirror, base_line, collector_line, ptat_bias, cascode_bias), gain_row and the top cdtwa in SPICE, the spiral model, the board parts (application.spice) |
+| layout/ | the Magic script of gain_row, the PCell, EXTBlock, picture and capacitance helpers |
+| bench/ | ngspice decks: sp, noise, swing, power, function, startup, dcop, supply, dcload, collector, and the loop fixture |
 | rf/ | S-parameter, noise-figure, settling and loop-gain measurements (numpy, scikit-rf) |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the two configurations, the locked limits and the pending list |
+| studies/ | recorded runs outside CI: crossings, device-group mismatch, the drawn-load study, the route study |
 | tests/ | known-answer tests; cases/ holds their inputs, faults/ the planted faults |
 | doc/ | design review, datasheet, review table, failure notes, plots |
 
-Other make targets record runs longer than CI needs: `review-run` (operating point and S-parameters at the five
-corners), `rsil-study` (the lines with rsil terminations at ss_hot and ff_cold), `crossings` (six crossings of the
-specification's ranges, studies/crossings.toml) and `plots` (doc/sparams.png and doc/noise.png).
+`make layout` writes build/gain_row.gds and `make layout-png` the picture doc/gain_row_layout.png. Other make
+targets record runs longer than CI needs: `review-run` (operating point and S-parameters at the five corners),
+`rsil-study` (the lines with rsil terminations at ss_hot and ff_cold), `crossings` (six crossings of the
+specification's ranges, studies/crossings.toml), `mismatch-groups` (the cell-current spread, one device group's
+mismatch at a time), `layout-caps` (the drawn row's wiring capacitance) and `plots` (doc/sparams.png and
+doc/noise.png).

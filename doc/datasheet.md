@@ -1,41 +1,59 @@
 # cdtwa datasheet
 
 cdtwa is a 50 Ω capacitive-division traveling-wave amplifier in IHP SG13G2 for the receive path of a 100 Gb/s-class
-optical receiver. Four npn13G2 cascode cells drive a lumped collector line from a lumped base line; a series
-cap_cmim ahead of each cell divides its input capacitance by M ≈ 0.40, which cuts the base line's loss that grows
-as f² (Agarwal et al., Sec. II, eqs. (3), (4) and (7)). A PTAT reference and a mirror whose reference runs at twice
-the cells' current density set the cell current, so the cells' gm_eff holds against temperature and against the
-HBT's emitter-resistance corner.
+optical receiver, placed after the TIA. Four npn13G2 cascode cells drive a lumped collector line from a lumped base
+line. A series cap_cmim ahead of each cell divides its input capacitance (Agarwal et al., Sec. II, eqs. (3), (4)
+and (7)); an rsil resistor across it and an rppd lower arm make the divider resistive below a few GHz, so the gain
+holds from a few MHz up. Emitter degeneration of the cells makes the gain depend less on current, temperature and
+the HBT's corner. A PTAT reference and a replica mirror set the cells' current; the mirror's follower drives the
+cells' bias return.
 
-Every figure here comes from the schematic with wire-load estimates, simulated in ngspice by the sign-off command;
-each section names the command and the corners. No layout is drawn or extracted yet.
+Every figure below names its run. "Extracted" means gain_row (the four cells and the mirror) drawn in Magic and
+extracted with its wiring capacitance, the other blocks as schematics; every bench carries the board parts of
+section 2.
 
 ## 1. Pins
 
-The table lists the top cell's ports (hw/cdtwa.spice).
+The table lists the top cell's ports (hw/cdtwa.spice). DC levels are from `make review-run` (bench dcop at the five
+corners, schematic).
 
-| pin | DC level | function |
+| pin | DC level | function | board part |
+|---|---|---|---|
+| in | 0.80 to 0.93 V, the cells' base level | RF input, 50 Ω | DC block, 220 pF broadband; never DC-coupled (a 0 V source turns the cells off, one 0.1 V above the pin triples their current) |
+| out | V(c0), 1.7 to 2.5 V | RF output, 50 Ω, at the collector line's DC level | DC block, 10 nF broadband |
+| term | as in | return of the base line's far termination | 220 pF to gnd (C0G); never to gnd or another net; without it |S21| reaches 13 dB at 50 MHz |
+| back | as out | return of the collector line's back termination | 10 nF to gnd |
+| vcol | supply | collector DC feed | 1 µH broadband choke from the supply, at most 0.2 pF across it |
+| vcc | 2.25 to 2.75 V | supply of the bias and decoupling | the supply, through its lead |
+| gnd | 0 V | ground | |
+
+vcol must come from the same supply as vcc: from a higher rail the CE's Vce exceeds the 1.5 V row before any swing
+(1.53 V at tt from 3.3 V, design review R5.5). The board choke's own capacitance sets the passband near 1 GHz: with
+1 pF the least |S21| falls to 8.5 dB at 0.78 GHz (R5.6), so a broadband (conical) choke is required.
+
+## 2. Application circuit and operating conditions
+
+Every bench carries these board parts (hw/application.spice). Each part behind a low-frequency pin sits behind
+0.5 nH and 0.1 Ω of bond wire; each capacitor carries its ESR and ESL.
+
+| part | value | model |
 |---|---|---|
-| in | 0 V | RF input, 50 Ω; terminated to gnd by Rt at the base line's far end, so a source with a DC offset needs a DC block |
-| out | V(c0), 1.5 to 2.5 V | RF output, 50 Ω; sits at the collector line's DC level and needs an external DC block (10 nF in every bench) or a termination near that level |
-| vcc | 2.25 to 2.75 V | supply; every bench feeds it through 1 nH and 0.2 Ω |
-| gnd | 0 V | ground |
+| input DC block | 220 pF | broadband, ESL 30 pH, ESR 0.1 Ω |
+| output DC block | 10 nF | broadband, ESL 30 pH, ESR 0.1 Ω |
+| term capacitor | 220 pF | C0G 0402, ESL 0.5 nH, ESR 0.1 Ω |
+| back capacitor | 10 nF | X7R 0402, ESL 0.5 nH, ESR 0.1 Ω |
+| collector choke | 1 µH | 0.5 Ω, 0.2 pF (self-resonant at 356 MHz), 5 kΩ loss |
+| supply lead | 1 nH, 0.2 Ω | every bench |
 
-Two consequences of the DC-coupled output were run with `signoff sim signoff/cdtwa.toml supply dcload --corner
-tt,ss_hot --samples 0`. A 50 Ω load DC-coupled to 0 V (bench dcload) pulls V(c0) to 1.00 V at ss_hot, where the
-cascode nears saturation and the least |S21| from 1 to 35 GHz falls from 9.16 to 7.56 dB, and it raises the supply
-power at tt to 107 mW. The supply also reaches out through the choke (bench supply): from the supply pin to the
-50 Ω load behind the external block the transfer is −6.4 dB at 1 MHz, −2.9 dB at 10 MHz, −7.8 dB at 100 MHz and
-−16.5 dB at 1 GHz at tt, so supply noise in that range must be held below the output's noise floor by the
-application.
-
-## 2. Operating conditions
+The mirror charges the term capacitor and the input block through the dividers at start-up, so both are kept
+small: with 1 nF on term, 1 nF on the dividers' return (then a pin) and a 470 pF block, start-up took 17.4 µs at
+ss_cold, against 12.6 µs now (doc/failures.md 13.1).
 
 | quantity | range |
 |---|---|
-| supply | 2.25 to 2.75 V |
+| supply (vcc and the choke's supply) | 2.25 to 2.75 V |
 | temperature | -40 to 125 °C |
-| source and load | 50 Ω, load behind an external DC block |
+| source and load | 50 Ω, behind the DC blocks |
 
 The five corners that every row is judged at are the following.
 
@@ -49,46 +67,54 @@ The five corners that every row is judged at are the following.
 
 ## 3. Electrical characteristics
 
-The table gives each bench's figures at the five corners, from `signoff sim signoff/cdtwa.toml sp noise power
-function startup loop --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` (the same runs as `signoff run`).
+The table gives each figure at the five corners on the extracted core, from `signoff run signoff/cdtwa.toml` (the
+same runs as CI).
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| S21 at 1 GHz (dB) | 9 to 12 | 10.74 | 10.73 | 10.12 | 10.12 | 10.58 |
-| least / largest S21, 1-35 GHz (dB) | 9 to 12 (own) | 10.11 / 11.11 | 9.50 / 11.06 | 9.16 / 11.10 | 9.92 / 11.40 | 10.51 / 11.82 |
-| flatness, 1-35 GHz (dB) | ≤ 3 (own) | 1.00 | 1.56 | 1.94 | 1.47 | 1.31 |
-| 3 dB bandwidth (GHz) | ≥ 35 | > 100 | > 100 | 94.6 | > 100 | > 100 |
-| largest S11, 1-30 GHz (dB) | ≤ −7 | −29.0 | −21.2 | −18.8 | −23.5 | −27.1 |
-| largest S22, 1-30 GHz (dB) | ≤ −7 | −21.4 | −19.6 | −18.8 | −17.2 | −17.9 |
-| least μ, 0.1-100 GHz | ≥ 1.05 | 2.54 | 2.18 | 2.19 | 3.30 | 3.07 |
-| NF at 20 GHz, from .noise (dB) | ≤ 9 | 5.15 | 4.70 | 6.60 | 4.20 | 5.90 |
-| supply power (mW) | ≤ 80 at tt | 45.9 | 31.0 | 63.4 | 31.7 | 71.3 |
-| transient gain, -20 dBm at 10 GHz (dB) | ≥ 9 | 10.51 | 10.16 | 10.23 | 9.82 | 10.70 |
-| start-up settling (µs) | ≤ 15 | 10.2 | 10.4 | 11.8 | 33.5 | 10.3 |
-| least bias loop phase margin (°) | ≥ 45 | 76.0 | 77.9 | 77.0 | 72.6 | 73.9 |
-| cell current (mA) | | 4.20 | 3.16 | 6.52 | 2.63 | 5.91 |
+| S21 at 1 GHz (dB) | 9 to 12 | 10.26 | 10.35 | 10.20 | 10.40 | 10.02 |
+| least / largest S21, 50 MHz-35 GHz (dB) | 9 to 12 (own) | 9.76 / 10.86 | 9.14 / 10.64 | 9.55 / 10.63 | 9.80 / 11.50 | 9.55 / 11.64 |
+| flatness, 50 MHz-35 GHz (dB) | ≤ 3 (own) | 1.10 | 1.49 | 1.08 | 1.70 | 2.09 |
+| f_low, 3 dB below the 10 GHz gain (MHz) | ≤ 50 (own) | 2.4 | 2.6 | 3.2 | 2.2 | 2.1 |
+| 3 dB bandwidth (GHz) | ≥ 35 | 94.2 | 87.4 | 81.7 | > 100 | 99.6 |
+| largest S11, 1-30 GHz (dB) | ≤ −7 | −12.7 | −11.2 | −10.4 | −15.4 | −14.7 |
+| largest S22, 1-30 GHz (dB) | ≤ −7 | −24.3 | −20.3 | −19.1 | −19.4 | −19.5 |
+| least μ, 0.1-100 GHz | ≥ 1.05 | 1.81 | 1.74 | 1.77 | 2.06 | 2.03 |
+| NF at 20 GHz, from .noise (dB) | ≤ 9 | 5.43 | 4.92 | 6.62 | 4.64 | 6.22 |
+| group delay, mean / largest deviation 1-30 GHz (ps) | | 12.9 / 12.9 | 13.4 / 14.0 | 14.2 / 16.3 | 11.8 / 10.8 | 12.3 / 12.3 |
+| transient gain, -20 dBm at 10 GHz (dB) | ≥ 9 | 9.79 | 9.41 | 10.02 | 9.76 | 10.02 |
+| start-up settling (µs) | ≤ 15 | 12.43 | 12.60 | 12.65 | 12.61 | 12.12 |
+| least bias loop phase margin (°) | ≥ 45 | 77.3 | 79.0 | 78.1 | 75.3 | 75.3 |
+| supply power (mW) | ≤ 80 at tt | 41.8 | | | | |
 
-Device stress is judged at 2.75 V and both temperature ends, with a 0 dBm output at 1 GHz and then at 20 GHz
-(bench swing). The largest Vce of any npn13G2, bias devices included, is 1.36 V (ff, -40 °C) against 1.5 V.
+The group delay is the transistors' (bench sp); the specification's ±6 ps row belongs to the model, which is not
+built yet. Device stress is judged at 2.75 V and both temperature ends, with the fundamental across the load set
+within 0.05 dB of 0 dBm at 1 GHz and then at 20 GHz and checked to have settled (bench swing): the largest Vce of any
+npn13G2, bias devices included, is 1.40 V (ff, -40 °C) against 1.5 V.
 
-Over ten fixed-seed mismatch samples (`signoff run signoff/cdtwa.toml`), S21 at 1 GHz spans 10.18 to 11.47 dB at tt
-(σ 0.40 dB). The single Nx = 1 reference's mismatch spreads the cell current by σ 7 to 11 %, so at the hot corners
-the passband leaves the window in some samples; the table gives the worst sample.
+Over ten fixed-seed mismatch samples of the same run, on the extracted core:
 
 | figure | limit | corner | range over 10 samples | status |
 |---|---|---|---|---|
-| least S21, 1-35 GHz (dB) | ≥ 9 | ss_hot, ff_hot | 8.70 to 11.35 | missed in 1 of 20 |
-| largest S21, 1-35 GHz (dB) | ≤ 12 | ss_hot, ff_hot | 10.54 to 12.59 | missed in 6 of 20 |
-| start-up settling (µs) | ≤ 15 | ff_cold | 27.5 to 38.2 | missed in 10 of 10 |
+| S21 at 1 GHz (dB) | 9 to 12 | tt | 10.01 to 11.17 | met |
+| least S21, 50 MHz-35 GHz (dB) | ≥ 9 | ss_hot, ff_hot | 9.14 to 10.53 | met |
+| largest S21, 50 MHz-35 GHz (dB) | ≤ 12 | ss_hot, ff_hot | 10.31 to 12.65 | missed in 1 of 20 |
+| start-up settling (µs) | ≤ 15 | ff_cold | 12.36 to 12.67 | met |
+
+The one sample above 12 dB runs 33 % more supply current than nominal; the reference HBT and the PTAT core are the
+largest contributors to the cells' current spread (`make mismatch-groups`, doc/failures.md 13.2 and 13.3).
 
 ## 4. Typical performance
 
-Figure 1 shows |S21|, |S11| and |S22| at the five corners, and Figure 2 the noise figure from .noise; both come
-from `make plots` (doc/plots.py, which writes the two PNG files from the runs of bench sp and noise).
+Figure 1 shows |S21|, |S11| and |S22| at the five corners from 1 MHz to 100 GHz, and Figure 2 the noise figure
+from .noise; both come from `make plots` (doc/plots.py, which writes the two PNG files from the runs of bench sp
+and noise on the extracted core). Figure 3 is the drawn core, from `make layout-png`.
 
 ![S-parameters at the five corners](sparams.png)
 
 ![Noise figure at the five corners](noise.png)
+
+![gain_row as drawn](gain_row_layout.png)
 
 ## 5. Design
 
@@ -98,28 +124,26 @@ The amplifier is built from the blocks below; leaves are xschem schematics and t
 
 | block | file | contents |
 |---|---|---|
-| gain_cell | hw/gain_cell.sch | Cdiv 67 fF, Cpad 20 fF, Rfeed 15 kΩ rppd, CE npn13G2 Nx = 8, CB Nx = 4, Rgx 40 Ω, 1 pF at the CB base |
-| bias_mirror | hw/bias_mirror.sch | Nx = 1 reference fed through 4 × Rfeed, ioff injected between the third and fourth, op-amp holding its Vce, PMOS output to vb with a bleed |
-| gain_row | hw/gain_row.spice | four gain cells and the mirror: the core that will be drawn |
-| base_line | hw/base_line.sch | spirals 125 pH (half sections 62.5 pH), Rt 50 Ω rppd |
-| collector_line | hw/collector_line.sch | spirals as the base line, Cdr 28.4 fF, Rb 50 Ω via 30 pF, Lch 20 nH, Rdc 15 Ω, Liso 4 nH with 400 Ω across it, 40 pF + 5 Ω decoupling |
-| ptat_bias | hw/ptat_bias.sch | 1:8 ΔVbe core, R_ptat 1.11 kΩ rppd, op-amp, start-up, ×25 output to iref, icas 6 µA, ioff about 2 µA with a 930 kΩ return |
+| gain_cell | hw/gain_cell.sch | Cdiv 300 fF with R1 149 Ω rsil across it, R3 499 Ω rppd to the bias return, Cpad 15 fF, CE npn13G2 Nx = 8 with R_E 8 Ω and 400 fF across it, CB Nx = 4, Rgx 40 Ω, 1 pF at the CB base |
+| bias_mirror | hw/bias_mirror.sch | Nx = 1 reference fed through 4 × 4.25 kΩ from vb, ioff injected between the third and fourth, 10 pF integrator with 5.5 kΩ in series, op-amp against a 0.472·vcc divider, NMOS follower to vb |
+| gain_row | hw/gain_row.spice | four cells and the mirror, xrs 300 Ω from vb to the return bias, 5 Ω with 40 pF to gnd; the drawn core |
+| base_line | hw/base_line.sch | spirals 125 pH (half sections 62.5 pH), Rt 45 Ω rppd to term through 5 Ω, with 5 Ω and 40 pF to gnd |
+| collector_line | hw/collector_line.sch | spirals as the base line, Cdr 28.4 fF, Rb 45 Ω to back as Rt, on-chip 40 nH with 500 Ω across it from vcol, Rdc 3 Ω, Liso 4 nH with 400 Ω, 40 pF + 5 Ω decoupling of vcc |
+| ptat_bias | hw/ptat_bias.sch | 1:8 ΔVbe core, R_ptat 1.11 kΩ rppd, op-amp, start-up, iref about 1 mA, icas 6 µA, ioff about 2 µA with a 930 kΩ return |
 | cascode_bias | hw/cascode_bias.sch | PMOS-pass regulator, target a replica Vbe plus half of V(c0) sensed through 60 kΩ and 5 pF |
 | spiral | hw/spiral.spice | lumped spiral: L, series R for Q at fq, cp to gnd at each end |
-| cdtwa | hw/cdtwa.spice | the top, with wire-load estimates (5 fF a tap, 30 fF on vcas, iref and ioff) |
+| cdtwa | hw/cdtwa.spice | the top, with 5 fF from each tap to its spiral outside the drawn core |
 
-### 5.2 Lines, cells and bias
+### 5.2 Low-frequency end
 
-Both lines are 50 Ω with a 50 fF section: f_B = 1/(π·Z0·C) ≈ 127 GHz and T ≈ 2.5 ps a section, with base and
-collector delays matched within 0.05 ps. The spirals are stated at Q = 15 at 20 GHz; at Q = 10 the gain and
-bandwidth barely moved on the first cell (ss_hot bandwidth 95.6 GHz with an ideal bias).
-
-The emitter resistance r_e is about half of a cell's emitter impedance, and the kit's HBT corner moves it by
-×1.27 / ×0.73; with a plain PTAT current the passband left the 9 to 12 dB window at four corners (doc/failures.md,
-section 4). The CE therefore runs at half the current density of the Nx = 1 mirror reference, and ioff lifts the
-reference's base through 45 kΩ of its feed: the cell current then falls where r_e falls and rises where it rises.
-The cell current is 4.20 mA at tt and spans 2.63 mA (ff_cold) to 6.52 mA (ss_hot); it no longer follows
-5 mA·T/300 K. The supply current's spread over mismatch grows with this law (σ 1.8 mA at tt).
+With a plain capacitive divider the base node's only resistance is the HBT's r_in = β/gm, and the divider's
+high-pass corner sat at 0.3 to 0.5 GHz (design review R4.1). Each divider is now compensated: R1 across Cdiv and R3
+from the base to a decoupled return make the ratio R3/(R1 + R3) below a few GHz and Cdiv/(Cdiv + Cpad + C_in) above,
+and the two meet at 10 GHz at tt. R_E divides C_in's spread over the corners by 1 + gm·R_E, and R1 in rsil lowers the
+low-band ratio at the slow corners, where the high band is low. The base line's DC returns to its own pin (term),
+so R1 carries no DC and the return of the dividers carries only their own current; that return needs no pin. The
+collector's DC comes from the board through a choke, so no on-chip feed shunts the load below 300 MHz (R4.10): the
+collector line's transimpedance is flat from 50 MHz (bench collector).
 
 ### 5.3 Changes from the InP HEMT design
 
@@ -128,20 +152,19 @@ Amplifiers" (Sec. II, eqs. (3)-(10); Sec. III, Fig. 6). The table below gives ea
 
 | HEMT design (Sec. II-III) | cdtwa | reason |
 |---|---|---|
-| HEMT cascode, gate bias through the gate line | npn13G2 cascode (CE Nx = 8, CB Nx = 4), base bias through a 15 kΩ rppd feed from vb | an HBT draws base current, so each base needs its own DC path behind Cdiv; the feed must far exceed the reactance of Cdiv at 1 GHz |
-| M = Cdiv/(Cdiv + Cgs) (eq. (3)) | M = Cdiv/(Cdiv + Cpad + C_in) ≈ 0.40, Cdiv 67 fF, Cpad 20 fF | the HBT's input resistance r_π ∥ Rfeed shunts the divider and puts a high-pass corner near 1 GHz; a larger divider with a fixed pad moves it below 1 GHz |
-| gate line loss α_g = ω²M²C²r_i Z0/2 (eq. (4)) | r_i is the HBT's base resistance rbx + rbi, about 15 Ω at Nx = 8 | the same law; M ≈ 0.5 keeps α_g small, so the bandwidth is set by the lines (f_B ≈ 127 GHz), not by loss |
+| HEMT cascode, gate bias through the gate line | npn13G2 cascode (CE Nx = 8 with R_E, CB Nx = 4), base bias through the divider's lower arm | an HBT draws base current and has a finite input resistance, so each base needs its own DC path, and that path must be part of the divider |
+| M = Cdiv/(Cdiv + Cgs) (eq. (3)) | M ≈ 0.77 above a few GHz, R3/(R1 + R3) below | r_π shunts a purely capacitive divider and puts its corner near 0.5 GHz; the resistive arms hold the ratio down to a few MHz |
+| gate line loss α_g = ω²M²C²r_i Z0/2 (eq. (4)) | r_i is the HBT's base resistance, divided by 1 + gm·R_E in its effect | the bandwidth stays set by the lines (f_B ≈ 127 GHz), above 80 GHz at every corner |
 | coplanar-waveguide sections | lumped spirals (125 pH, Q = 15 at 20 GHz) and cap_cmim | the kit has no transmission-line or inductor models; hw/spiral.spice states L, Q and the terminal capacitance |
 | C_dr = M·C_gs (eq. (5)) | Cdr 28.4 fF at each collector tap | the CB's output capacitance and the tap wiring take the rest of the 50 fF section |
-| drain bias through the termination or a bias tee | vcc → 20 nH choke → Rdc 15 Ω → 4 nH Liso → c0; Rb AC-coupled through 30 pF | Rb would carry a third of the collector current and the Vce stack has no headroom for its drop (DR6) |
-| fixed gate and cascode bias | PTAT reference, a replica mirror whose reference runs at twice the cells' density with a PTAT offset, and a vcas regulator that follows V(c0) | the HBT's gm_eff is 1/(V_T/Ic + r_e + ...); the bias holds it over -40 to 125 °C and against r_e's corner, and vcas splits the collector voltage so the CE sits above the CB |
-| on-chip output DC block | none; out sits at the collector DC level | a 30 pF series cap_cmim's bottom plate would load the output half-section by about 140 fF |
-| termination resistors | rppd (+170 ppm/K) | rsil's +3100 ppm/K tilts the response by about 3 dB over temperature (DR11; Sec. 6) |
+| drain bias through the termination or a bias tee | collector DC from the board's choke at vcol, back termination returned to a board capacitor | an on-chip feed shunted the load below 300 MHz, and an on-chip return capacitor opened the termination below 100 MHz |
+| fixed gate and cascode bias | PTAT reference, a replica mirror with a follower output, and a vcas regulator that follows V(c0) | gm_eff holds over -40 to 125 °C and the corners; vcas splits the collector voltage so the CE sits above the CB |
+| termination resistors | rppd (+170 ppm/K) | rsil's +3100 ppm/K tilts the response by about 3 dB over temperature (DR11; section 5.4) |
 
 ### 5.4 Terminations
 
-rppd holds the terminations within ±10 % and +170 ppm/K. With rsil (+3100 ppm/K, ±14 %) the bandwidth at ss_hot
-falls to 23.0 GHz and the flatness reaches 4.6 dB (`make rsil-study`; doc/review.md, section 2).
+rppd holds the terminations within ±10 % and +170 ppm/K. With rsil in their place the response tilts by several dB
+over the corners (`make rsil-study`; doc/review.md, section 2).
 
 ## 6. Verification status
 
@@ -149,15 +172,14 @@ The table lists what was run and what was not.
 
 | item | state |
 |---|---|
-| every locked row of the specification but the model's, five corners, schematic | run by `signoff run signoff/cdtwa.toml`; all met but start-up at ff_cold (33.5 µs) |
-| passband 9 to 12 dB and flatness from 1 to 35 GHz (own rows) | run; met at the five corners |
-| S21 at 1 GHz over 10 mismatch samples | run at tt; met |
-| passband and start-up over 10 mismatch samples | run at ss_hot, ff_hot (passband) and ff_cold (start-up); missed in some samples (section 3) |
-| supply-to-output transfer, DC-coupled loads, operating point under mismatch at ff_cold | run once outside CI; stated in section 1 and doc/review.md; no bench yet |
-| planted circuit fault (iref mirror doubled) | caught by the power row |
-| gain_row layout, DRC, LVS, extraction | not done |
-| Verilog-A model, model agreement, group delay and P1dB on the model | not done |
-| runs at the six crossings of the specification's ranges (`make crossings`, outside CI) | run once; the HBT slow with the passives fast at 125 °C and 2.25 V misses S21 at 1 GHz (7.96 dB) and the transient gain (8.95 dB); the other five meet every row |
+| every locked row of the specification but the model's, five corners, gain_row extracted | run by `signoff run signoff/cdtwa.toml`; all met |
+| gain_row DRC, LVS, S21 at 1 GHz on the extracted core at the five corners | run by `signoff run signoff/gain_row.toml`; passed |
+| passband, flatness and f_low from 50 MHz (own rows), five corners | run; met |
+| passband and start-up over 10 mismatch samples | run at ss_hot, ff_hot (passband) and ff_cold (start-up); the largest |S21| exceeds 12 dB in 1 of 20 samples |
+| planted faults: iref mirror doubled; Cdiv drawn at 22 % of its area | caught by the power row and by LVS |
+| the six crossings of the specification's ranges (`make crossings`, outside CI) | see doc/review.md, section 4 |
+| supply-to-output transfer (bench supply) and a DC-coupled load (bench dcload) | recorded runs; no row bounds them |
+| Verilog-A model, model agreement, group delay and P1dB on the model | not built |
 
 ## 7. References
 
