@@ -347,7 +347,11 @@ fail, then the transient fallback ('timestep too small'; the HBTs' self-heating 
 cascode decks converge there, the other four corners give the mirror 78.0 to 86.0°, and the schematic 77.3° at
 ff_cold. The extraction's floating resistor-body nodes are not the cause: the deck without them failed alike. Besides
 its capacitance the extracted row splits each MOS into its fingers, each with its own junction areas; whether that
-is the cause was not tried. Cause not found; the row stays in signoff/pending.
+is the cause was not tried. Two of ten mismatch samples of bench sp at ff_cold failed the same way. A nodeset of
+vb = 0.9 V and iref = 0.95 V, near their running values at every corner, lets every one of them converge: it now
+stands in the loop fixture and in every bench whose analysis starts from an operating point (sp, noise, swing, dcop,
+supply, dcload); the loop's margins at the other corners did not move (78.0 to 86.0°). The cause inside the solver
+is still not found.
 
 ## 12. Bias, revision 4: start-up and the mirror's output stage (attempts, nothing taken)
 
