@@ -21,8 +21,6 @@ rload   outx  0     50
 * die temperature in volts, for the PTAT target
 btemp   tdie  0     v={temper}
 
-* starting point of the operating point (doc/failures.md 11.4)
-.nodeset v(xdut.xrow.vb)=0.9 v(xdut.iref)=0.95
 
 .control
 op

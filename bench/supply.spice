@@ -18,8 +18,6 @@ xapp    rfin  outx  sup  0  in out term back vcol  application
 rsrc    rfin  0     50
 rload   outx  0     50
 
-* starting point of the operating point (doc/failures.md 11.4)
-.nodeset v(xdut.xrow.vb)=0.9 v(xdut.iref)=0.95
 
 .control
 ac dec 10 100k 10g

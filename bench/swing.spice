@@ -20,8 +20,6 @@ xdut    in    out   vcc  0  term back vcol  cdtwa
 xapp    rfin  outx  sup  0  in out term back vcol  application
 rload   outx  0     50
 
-* starting point of the operating point (doc/failures.md 11.4)
-.nodeset v(xdut.xrow.vb)=0.9 v(xdut.iref)=0.95
 
 .control
 * Vce of every npn13G2: cells, mirror reference, PTAT core,

@@ -347,11 +347,17 @@ fail, then the transient fallback ('timestep too small'; the HBTs' self-heating 
 cascode decks converge there, the other four corners give the mirror 78.0 to 86.0°, and the schematic 77.3° at
 ff_cold. The extraction's floating resistor-body nodes are not the cause: the deck without them failed alike. Besides
 its capacitance the extracted row splits each MOS into its fingers, each with its own junction areas; whether that
-is the cause was not tried. Two of ten mismatch samples of bench sp at ff_cold failed the same way. A nodeset of
-vb = 0.9 V and iref = 0.95 V, near their running values at every corner, lets every one of them converge: it now
-stands in the loop fixture and in every bench whose analysis starts from an operating point (sp, noise, swing, dcop,
-supply, dcload); the loop's margins at the other corners did not move (78.0 to 86.0°). The cause inside the solver
-is still not found.
+is the cause was not tried. A nodeset of vb = 0.9 V and iref = 0.95 V in the loop fixture lets it converge; the
+loop's margins at the other corners did not move (78.0 to 86.0°).
+
+**11.5 Mismatch samples of bench sp at ff_cold find no operating point on the extracted row (open).** Two of ten
+(samples 3 and 6) end as in 11.4, the solver naming a cell's CB (cell 4) as the trouble; the schematic converges in
+every sample. Four attempts, none taken: the nodeset of 11.4 in every bench that starts from an operating point let
+ff_cold converge but failed five of ten samples at ff_hot, where vb runs at 0.81 V; vb alone at 0.86, 0.90 or 0.92 V
+left one or two samples failing at ff_cold or tt; ngspice's transient operating point with a 20 µs supply ramp
+(`optran 1 1 1 50n 40u 20u`) converged sample 3 into a state whose bias had not started (S21 −78 dB); drawing the row
+without its two dummy HBTs changed nothing. The passband's mismatch rows at ff_cold stand without those two samples,
+listed in signoff/pending.
 
 ## 12. Bias, revision 4: start-up and the mirror's output stage (attempts, nothing taken)
 
