@@ -183,12 +183,14 @@ the fix or the reason for none, and the test or run that covers it; doc/review.m
    * - R5.2
      - Start-up depends on the board's capacitors: the mirror charges vbase, term and the input block through xrs and the dividers (54.5 µs with 10 nF on vbase and term).
      - high
-     - The datasheet bounds each pin's capacitor; the mirror's output stage was reworked (doc/failures.md 9 and 12).
-     - row startup; startup with each pin capacitor at 0.5× and 2×, recorded
+     - The dividers' return lost its pin and its board capacitor; term and the input block take 220 pF; the
+       mirror's integrator is 10 pF with a zero (doc/failures.md 13.1). The datasheet states the values.
+     - row startup; the runs of doc/failures.md 13.1 with 1 nF on the pins
    * - R5.3
      - The mirror loop's margin falls to 41.7° at ff_cold, with the board's 1 nF inside the loop.
      - high
-     - An NMOS follower drives vb, so the pin's capacitor is outside the loop.
+     - An NMOS follower drives vb, a resistor in series with the integrator puts a zero under the follower's gate
+       pole, and the pin is gone.
      - row bias_loop_pm
    * - R5.4
      - in and term are DC paths into every base: a DC-coupled 0 V source switches the cells off, one at 1.0 V triples their current.
