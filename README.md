@@ -47,14 +47,16 @@ schematics, and with the board parts of hw/application.spice in every bench. The
 | f_low, 3 dB below the 10 GHz gain (own row) | ≤ 50 MHz | 3.2 MHz | ss_hot | met |
 | least / largest S21, 50 MHz-35 GHz (own rows) | 9 to 12 dB | 9.14 / 11.64 dB | ss_cold / ff_hot | met |
 | flatness, 50 MHz-35 GHz (own row) | ≤ 3 dB | 2.09 dB | ff_hot | met |
-| least S21, 50 MHz-35 GHz, 10 mismatch samples (own row) | ≥ 9 dB | 9.14 dB | ss_hot | met |
-| largest S21, 50 MHz-35 GHz, 10 mismatch samples (own row) | ≤ 12 dB | 12.65 dB | ff_hot, 1 sample | missed |
+| least S21, 50 MHz-35 GHz, 10 mismatch samples at the four outer corners (own row) | ≥ 9 dB | 8.79 dB | ss_cold, 4 samples | missed |
+| largest S21, 50 MHz-35 GHz, 10 mismatch samples at the four outer corners (own row) | ≤ 12 dB | 12.65 dB | ff_hot and ff_cold, 1 sample each | missed |
 | start-up settling, 10 mismatch samples (own row) | ≤ 15 µs | 12.67 µs | ff_cold | met |
 | model against transistors at 20 GHz | ≤ 0.7 dB | | | not built |
 
 The transistors' group delay varies by 10.8 (ff_cold) to 16.3 ps (ss_hot) about its mean from 1 to 30 GHz
 (gd_dev_ps of bench sp in the same run; 12.9 ps at tt, where the first cut gave 42.6 ps); the specification's
-±6 ps row is the model's. What is not met or not built yet is listed in signoff/pending, which CI prints. The
+±6 ps row is the model's. On the extracted row the operating point of two of the ten ff_cold mismatch samples of
+bench sp does not converge (doc/failures.md 11.5), so the mismatch rows there rest on eight samples. What is not met
+or not built yet is listed in signoff/pending, which CI prints. The
 datasheet is doc/datasheet.md, the review table doc/review.md, the design review doc/design_review.rst, and design
 failures with their fixes are in doc/failures.md.
 

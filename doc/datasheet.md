@@ -97,12 +97,15 @@ Over ten fixed-seed mismatch samples of the same run, on the extracted core:
 | figure | limit | corner | range over 10 samples | status |
 |---|---|---|---|---|
 | S21 at 1 GHz (dB) | 9 to 12 | tt | 10.01 to 11.17 | met |
-| least S21, 50 MHz-35 GHz (dB) | ≥ 9 | ss_hot, ff_hot | 9.14 to 10.53 | met |
-| largest S21, 50 MHz-35 GHz (dB) | ≤ 12 | ss_hot, ff_hot | 10.31 to 12.65 | missed in 1 of 20 |
+| least S21, 50 MHz-35 GHz (dB) | ≥ 9 | ss_cold | 8.79 to 10.00 | missed in 4 of 10 |
+| least S21, 50 MHz-35 GHz (dB) | ≥ 9 | ss_hot, ff_cold, ff_hot | 9.14 to 10.82 | met |
+| largest S21, 50 MHz-35 GHz (dB) | ≤ 12 | ss_cold, ss_hot, ff_cold, ff_hot | 10.31 to 12.65 | missed in 2 of 38 (ff_cold, ff_hot) |
 | start-up settling (µs) | ≤ 15 | ff_cold | 12.36 to 12.67 | met |
 
-The one sample above 12 dB runs 33 % more supply current than nominal; the reference HBT and the PTAT core are the
-largest contributors to the cells' current spread (`make mismatch-groups`, doc/failures.md 13.2 and 13.3).
+The sample above 12 dB at ff_hot runs 33 % more supply current than nominal; the reference HBT and the PTAT core
+are the largest contributors to the cells' current spread (`make mismatch-groups`, doc/failures.md 13.2 and 13.3).
+At ss_cold the corners leave only 0.14 dB for mismatch. Two of the ten ff_cold samples find no operating point on the
+extracted row (doc/failures.md 11.5), so ff_cold rests on eight.
 
 ## 4. Typical performance
 
@@ -175,7 +178,7 @@ The table lists what was run and what was not.
 | every locked row of the specification but the model's, five corners, gain_row extracted | run by `signoff run signoff/cdtwa.toml`; all met |
 | gain_row DRC, LVS, S21 at 1 GHz on the extracted core at the five corners | run by `signoff run signoff/gain_row.toml`; passed |
 | passband, flatness and f_low from 50 MHz (own rows), five corners | run; met |
-| passband and start-up over 10 mismatch samples | run at ss_hot, ff_hot (passband) and ff_cold (start-up); the largest |S21| exceeds 12 dB in 1 of 20 samples |
+| passband and start-up over 10 mismatch samples | run at the four outer corners (passband) and ff_cold (start-up); the passband leaves 9 to 12 dB in 6 samples (section 3) |
 | planted faults: iref mirror doubled; Cdiv drawn at 22 % of its area | caught by the power row and by LVS |
 | the six crossings of the specification's ranges (`make crossings`, outside CI) | see doc/review.md, section 4 |
 | supply-to-output transfer (bench supply) and a DC-coupled load (bench dcload) | recorded runs; no row bounds them |

@@ -27,10 +27,10 @@ The table names, for each finding, the row or run that shows it and what it show
 | DR11 | rsil terminations tilt the response by ±3.4 dB | `make rsil-study` beside `make review-run` | see section 2 |
 | R2.1 | the HBT's input resistance puts the divider's corner near 1 GHz | rows s21_flat, s21_band_min, s21_band_max, f_low_mhz (own, from 50 MHz) | superseded by R4.1: f_low 2.1 to 3.2 MHz; flatness ≤ 2.09 dB |
 | R2.2 | the output block's plate capacitance exceeds its half-section | row s22 | no on-chip block; every bench has the board's 10 nF block |
-| R3.1 | mismatch spreads the passband at the hot corners | rows s21_band_min_mismatch, s21_band_max_mismatch | least 9.14 dB (met); largest 12.65 dB at ff_hot in 1 of 20 samples (signoff/pending) |
+| R3.1 | mismatch spreads the passband at the hot corners | rows s21_band_min_mismatch, s21_band_max_mismatch, now at the four outer corners | least 8.79 dB at ss_cold (4 of 10 samples below 9 dB); largest 12.65 dB at ff_hot and 12.60 dB at ff_cold (1 sample each); signoff/pending |
 | R3.2 | start-up under mismatch at ff_cold | row startup_mismatch | met: 12.36 to 12.67 µs |
 | R3.3 | the supply reaches the load without an on-chip block | bench supply | −7.2 dB at 1 MHz, −12.6 dB at 10 MHz, −31.9 dB at 100 MHz, −28.9 dB at 1 GHz at tt; open (signoff/pending) |
-| R3.4 | the operating point fails at ff_cold under some mismatch samples | sp at ff_cold, 10 samples | every sample converges since the mirror's follower (doc/failures.md 9) |
+| R3.4 | the operating point fails at ff_cold under some mismatch samples | sp at ff_cold, 10 samples | the schematic converges in every sample since the mirror's follower (doc/failures.md 9); on the extracted row samples 3 and 6 do not (11.5, signoff/pending) |
 | R3.5 | a DC-coupled load moves the collector level | bench dcload | V(c0) 1.27 V at ss_hot and 114 mW at tt with out on a 50 Ω load at 0 V; the datasheet requires the block |
 | R3.6 | the crossing of a slow HBT and fast passives at 125 °C | `make crossings` | met: S21 at 1 GHz 9.98 dB, least S21 to 35 GHz above 9.22 dB at every crossing |
 | R4.1 | the divider's high-pass corner is set by r_in at 0.3 to 0.5 GHz | rows f_low_mhz and the passband rows from 50 MHz; sp prints gd_dev_ps; `make crossings` | compensated divider: f_low 2.1 to 3.2 MHz; group delay deviation 10.8 to 16.3 ps (42.6 ps at tt before, 12.9 ps now) |
