@@ -55,7 +55,7 @@ C {sg13g2_pr/rhigh.sym} 660 -600 0 0 {name=R12 w=1u l=76u model=rhigh body=gnd s
 C {lab_pin.sym} 660 -630 0 1 {name=l15 lab=vcc}
 C {lab_pin.sym} 660 -570 0 1 {name=l16 lab=level}
 T {R12, R13: level = 0.472 vcc, no path from c0;
-within 0.09 V of the old vcas - Vbe target} 600 -550 0 0 0.2 0.2 {}
+near the cells' CE Vce at every corner} 600 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 660 -320 0 0 {name=R13 w=1u l=68u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 660 -350 0 1 {name=l17 lab=level}
 C {lab_pin.sym} 660 -290 0 1 {name=l18 lab=gnd}
@@ -119,8 +119,8 @@ C {lab_pin.sym} 3240 -350 0 1 {name=l57 lab=vcc}
 C {lab_pin.sym} 3200 -320 0 0 {name=l58 lab=amp_out}
 C {lab_pin.sym} 3240 -290 0 1 {name=l59 lab=vg}
 C {lab_pin.sym} 3240 -320 0 1 {name=l60 lab=vcc}
-T {M6 / 4 in width and current: same Vsg and op-amp balance as the
-old 400u output, so every corner's cell current stays} 3160 -270 0 0 0.2 0.2 {}
+T {M6 at M5's current density: the op-amp's balance,
+and with it every corner's cell current, holds} 3160 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3220 -40 0 0 {name=M7 l=4u w=15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3240 -70 0 1 {name=l61 lab=vb}
 C {lab_pin.sym} 3200 -40 0 0 {name=l62 lab=bias}
@@ -134,14 +134,14 @@ T {3 pF: vb decoupling} 3480 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3860 -320 0 0 {name=R14 w=0.5u l=400u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3860 -350 0 1 {name=l67 lab=vg}
 C {lab_pin.sym} 3860 -290 0 1 {name=l68 lab=gnd}
-T {208k: sets M6 to a quarter of the old output current} 3800 -270 0 0 0.2 0.2 {}
+T {208k: sets M6's current and vg = vb + Vgs(M8)} 3800 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3860 -600 0 0 {name=M8 l=0.5u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3880 -630 0 1 {name=l69 lab=vcc}
 C {lab_pin.sym} 3840 -600 0 0 {name=l70 lab=vg}
 C {lab_pin.sym} 3880 -570 0 1 {name=l71 lab=vb}
 C {lab_pin.sym} 3880 -600 0 1 {name=l72 lab=gnd}
-T {follower: low-impedance vb, so the pin capacitors
-leave the loop; mA to charge them at power-up} 3800 -550 0 0 0.2 0.2 {}
+T {follower: low-impedance vb, mA to charge the board's
+term and input capacitors through the dividers at power-up} 3800 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -300 240 0 0 {name=M9 l=0.5u w=200u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 210 0 1 {name=l73 lab=iref}
 C {lab_pin.sym} -320 240 0 0 {name=l74 lab=bias}
