@@ -86,7 +86,7 @@ set bus_w      1.6
 set tm1_w      2.0              ;# b and c taps: TopMetal1 near its minimum width
 
 # ------------------------------------------------------------------------------
-# Drawing helpers
+# Drawing procedures
 # ------------------------------------------------------------------------------
 proc rect {layer x1 y1 x2 y2} {
     box [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]

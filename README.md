@@ -82,7 +82,7 @@ signoff/cdtwa.toml and signoff/gain_row.toml):
 | folder | contents |
 |---|---|
 | hw/ | leaves in xschem (gain_cell, bias_mirror, base_line, collector_line, ptat_bias, cascode_bias), gain_row and the top cdtwa in SPICE, the spiral model, the board parts (application.spice) |
-| layout/ | the Magic script of gain_row, the PCell, EXTBlock, picture and capacitance helpers |
+| layout/ | the Magic script of gain_row and its PCell, EXTBlock, picture and capacitance scripts |
 | bench/ | ngspice decks: sp, noise, swing, power, function, startup, dcop, supply, dcload, collector, and the loop fixture |
 | rf/ | S-parameter, noise-figure, settling and loop-gain measurements (numpy, scikit-rf) |
 | signoff/ | the two configurations, the locked limits and the pending list |
