@@ -21,7 +21,6 @@ rload   outx  0     50
 * die temperature in volts, for the PTAT target
 btemp   tdie  0     v={temper}
 
-
 .control
 op
 

@@ -19,7 +19,6 @@ xdut    in    out   vcc  0  term back vcol  cdtwa
 xapp    rfin  outx  sup  0  in out term back vcol  application
 rload   outx  0     50 noisy=0
 
-
 .control
 noise v(outx) vs lin 40 1e9 40e9
 setplot noise1

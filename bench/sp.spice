@@ -18,7 +18,6 @@ xapp    rfin  outx  sup  0  in out term back vcol  application
 v1      rfin  0     dc 0 ac 1 portnum 1 z0 50
 v2      outx  0     dc 0 ac 0 portnum 2 z0 50
 
-
 .control
 op
 let idd_ma = -i(vsup)*1e3

@@ -18,7 +18,6 @@ xapp    rfin  outx  sup  0  in out term back vcol  application
 rsrc    rfin  0     50
 rload   outx  0     50
 
-
 .control
 ac dec 10 100k 10g
 meas ac supply_1m_db find vdb(outx) at=1e6

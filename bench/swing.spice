@@ -20,7 +20,6 @@ xdut    in    out   vcc  0  term back vcol  cdtwa
 xapp    rfin  outx  sup  0  in out term back vcol  application
 rload   outx  0     50
 
-
 .control
 * Vce of every npn13G2: cells, mirror reference, PTAT core,
 * cascode replica

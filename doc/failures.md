@@ -420,7 +420,10 @@ a zero under that pole, and C1 could then shrink to 10 pF, which also halves the
 the five corners and 12.5 to 12.7 µs over the ten ff_cold samples, mirror loop 76 to 78°, cell currents unchanged.
 With 1 nF put back on vbase ss_cold took 16.4 µs again, so the bias node has no pin now: the dividers' lower arms
 carry only their own current, and the pin's capacitor had moved the passband by under 0.05 dB. The term capacitor
-and the input block stay at 220 pF; f_low moved from 6 to 9 MHz down to 2.4 to 3.6 MHz.
+and the input block stay at 220 pF; f_low moved from 6 to 9 MHz down to 2.4 to 3.6 MHz. The wind-up is smaller, not gone: at ss_cold
+the cells still run at up to 4.5 times their final current for about 1 µs at the end of the ramp (cell 1's emitter
+111 mV against 24.7 mV at 10 µs; R_E then carries 0.56 mA/µm and Rdc 0.75 mA/µm, both under rppd's 1.2 mA/µm) before
+settling from 12.5 µs on (bench startup, `signoff run signoff/cdtwa.toml`). It is left as it is.
 
 **13.2 A four-unit reference did not narrow the passband under mismatch (attempt).** `make mismatch-groups` at
 ff_hot with the present cell gives σ of the cells' mean current 5.7 % from the reference HBT, 4.3 % from the PTAT core,
