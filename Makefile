@@ -9,8 +9,8 @@ CORNERS  := tt,ss_cold,ss_hot,ff_cold,ff_hot
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 
-.PHONY: all setup netlists layout layout-png layout-caps sim test pytest signoff review-run rsil-study crossings plots clean \
-        mismatch-groups
+.PHONY: all setup netlists model layout layout-png layout-caps sim test pytest signoff review-run rsil-study crossings plots \
+        clean mismatch-groups
 
 all: netlists
 
@@ -34,6 +34,16 @@ build/home/.xschem:
 	mkdir -p $@
 
 netlists: $(NETLISTS)
+
+# ------------------------------------------------------------------------------
+# Verilog-A model of the amplifier
+# ------------------------------------------------------------------------------
+# OpenVAF builds for the host CPU unless told otherwise; generic runs anywhere.
+model: build/cdtwa.osdi
+
+build/cdtwa.osdi: model/cdtwa.va
+	@mkdir -p build
+	openvaf --target_cpu generic -o $@ $<
 
 # ------------------------------------------------------------------------------
 # Layout of the drawn core, gain_row
@@ -81,7 +91,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout
+signoff: netlists layout model
 	signoff run $(CONFIG)
 	signoff run signoff/gain_row.toml
 
