@@ -11,7 +11,8 @@
 // Cell k:
 //   divider     b_k -- cdiv_k || r1_k -- x_k -- r3_k -- bias,  cpad_k at x_k
 //   input       x_k -- rb_k -- xi_k,  cin_k and gin_k at xi_k
-//   phase lag   tau_k * dV(d_k)/dt + V(d_k) = V(xi_k)
+//   lead-lag    tp_k * dV(l_k)/dt + V(l_k) = tz_k * dV(xi_k)/dt + V(xi_k)
+//   phase lag   tau_k * dV(d_k)/dt + V(d_k) = V(l_k)
 //   output      I(c_k -> gnd) = gm_k * vx_k * tanh(V(d_k) / vx_k),  go_k, co_k at c_k
 
 `include "constants.vams"
@@ -29,7 +30,7 @@ inout in, out, vcc, gnd, term, back, vcol;
 electrical in, out, vcc, gnd, term, back, vcol;
 
 // line taps and cell nodes, one a section
-electrical [1:8] b, c, x, xi, d;
+electrical [1:8] b, c, x, xi, l, d;
 // terminations, collector feed, bias return
 electrical far, ret_b, damp_b, c0, ret_c, damp_c, feed, choke, bias, damp_r;
 branch (vcol, feed) feed_coil, feed_shunt;
@@ -106,9 +107,9 @@ parameter real cpad_1 = 15f from [0:inf), cpad_2 = 15f from [0:inf), cpad_3 = 15
                cpad_4 = 15f from [0:inf), cpad_5 = 15f from [0:inf), cpad_6 = 15f from [0:inf),
                cpad_7 = 15f from [0:inf), cpad_8 = 15f from [0:inf);
 // transistor input: ohm, F, S
-parameter real rb_1 = 20 from (0:inf), rb_2 = 20 from (0:inf), rb_3 = 20 from (0:inf),
-               rb_4 = 20 from (0:inf), rb_5 = 20 from (0:inf), rb_6 = 20 from (0:inf),
-               rb_7 = 20 from (0:inf), rb_8 = 20 from (0:inf);
+parameter real rb_1 = 20 from [0:inf), rb_2 = 20 from [0:inf), rb_3 = 20 from [0:inf),
+               rb_4 = 20 from [0:inf), rb_5 = 20 from [0:inf), rb_6 = 20 from [0:inf),
+               rb_7 = 20 from [0:inf), rb_8 = 20 from [0:inf);
 parameter real cin_1 = 60f from [0:inf), cin_2 = 60f from [0:inf), cin_3 = 60f from [0:inf),
                cin_4 = 60f from [0:inf), cin_5 = 60f from [0:inf), cin_6 = 60f from [0:inf),
                cin_7 = 60f from [0:inf), cin_8 = 60f from [0:inf);
@@ -116,6 +117,12 @@ parameter real gin_1 = 1m from [0:inf), gin_2 = 1m from [0:inf), gin_3 = 1m from
                gin_4 = 1m from [0:inf), gin_5 = 1m from [0:inf), gin_6 = 1m from [0:inf),
                gin_7 = 1m from [0:inf), gin_8 = 1m from [0:inf);
 // excess phase, s
+parameter real tz_1 = 0 from [0:inf), tz_2 = 0 from [0:inf), tz_3 = 0 from [0:inf),
+               tz_4 = 0 from [0:inf), tz_5 = 0 from [0:inf), tz_6 = 0 from [0:inf),
+               tz_7 = 0 from [0:inf), tz_8 = 0 from [0:inf);
+parameter real tp_1 = 0 from [0:inf), tp_2 = 0 from [0:inf), tp_3 = 0 from [0:inf),
+               tp_4 = 0 from [0:inf), tp_5 = 0 from [0:inf), tp_6 = 0 from [0:inf),
+               tp_7 = 0 from [0:inf), tp_8 = 0 from [0:inf);
 parameter real tau_1 = 1p from [0:inf), tau_2 = 1p from [0:inf), tau_3 = 1p from [0:inf),
                tau_4 = 1p from [0:inf), tau_5 = 1p from [0:inf), tau_6 = 1p from [0:inf),
                tau_7 = 1p from [0:inf), tau_8 = 1p from [0:inf);
@@ -223,7 +230,7 @@ analog begin
     // --------------------------------------------------------------------------
     for (k = 1; k <= 8; k = k + 1) begin : cell_k
         // tap k's values, local to its pass
-        real cbt, cct, cdiv, r1, r3, cpad, rb, cin, gin, tau, gm, vx, go, co;
+        real cbt, cct, cdiv, r1, r3, cpad, rb, cin, gin, tz, tp, tau, gm, vx, go, co;
 
         if (k <= n) begin
             cbt  = tap(k, cbt_1, cbt_2, cbt_3, cbt_4, cbt_5, cbt_6, cbt_7, cbt_8);
@@ -235,6 +242,8 @@ analog begin
             rb   = tap(k, rb_1, rb_2, rb_3, rb_4, rb_5, rb_6, rb_7, rb_8);
             cin  = tap(k, cin_1, cin_2, cin_3, cin_4, cin_5, cin_6, cin_7, cin_8);
             gin  = tap(k, gin_1, gin_2, gin_3, gin_4, gin_5, gin_6, gin_7, gin_8);
+            tz   = tap(k, tz_1, tz_2, tz_3, tz_4, tz_5, tz_6, tz_7, tz_8);
+            tp   = tap(k, tp_1, tp_2, tp_3, tp_4, tp_5, tp_6, tp_7, tp_8);
             tau  = tap(k, tau_1, tau_2, tau_3, tau_4, tau_5, tau_6, tau_7, tau_8);
             gm   = tap(k, gm_1, gm_2, gm_3, gm_4, gm_5, gm_6, gm_7, gm_8);
             vx   = tap(k, vx_1, vx_2, vx_3, vx_4, vx_5, vx_6, vx_7, vx_8);
@@ -252,12 +261,14 @@ analog begin
             I(x[k], gnd) <+ cpad * ddt(V(x[k], gnd));
 
             // transistor input
-            I(x[k], xi[k]) <+ V(x[k], xi[k]) / rb;
+            // in resistance form, so that r_b = 0 is a short
+            V(x[k], xi[k]) <+ rb * I(x[k], xi[k]);
             I(xi[k], gnd) <+ cin * ddt(V(xi[k], gnd));
             I(xi[k], gnd) <+ gin * V(xi[k], gnd);
 
-            // excess phase: a unit conductance and tau farad at d_k
-            I(d[k], gnd) <+ V(d[k], gnd) - V(xi[k], gnd) + tau * ddt(V(d[k], gnd));
+            // emitter bypass (lead-lag) and excess phase, each on a unit conductance
+            I(l[k], gnd) <+ V(l[k], gnd) + tp * ddt(V(l[k], gnd)) - V(xi[k], gnd) - tz * ddt(V(xi[k], gnd));
+            I(d[k], gnd) <+ V(d[k], gnd) - V(l[k], gnd) + tau * ddt(V(d[k], gnd));
 
             // output
             I(c[k], gnd) <+ gm * vx * tanh(V(d[k], gnd) / vx);
@@ -270,6 +281,7 @@ analog begin
             V(c[k], gnd) <+ 0;
             V(x[k], gnd) <+ 0;
             V(xi[k], gnd) <+ 0;
+            V(l[k], gnd) <+ 0;
             V(d[k], gnd) <+ 0;
         end
     end

@@ -5,11 +5,11 @@
 import argparse
 import os
 import re
-import subprocess
 
 import numpy as np
 
-from rf.common import MeasurementError, check_increasing, read_table, read_text, report, run
+from rf.common import MeasurementError, check_increasing, read_table, report, run
+from rf.spice import flatten, keyword, logical_lines, run_deck, signoff_environment
 
 MOS_MODEL = re.compile(r"sg13_(hv|lv)_(n|p)mos", re.IGNORECASE)
 PLACE = r"[^:|\s]+:[^:|\s]+"
@@ -17,47 +17,10 @@ PROBE = re.compile(rf"([A-Za-z][A-Za-z0-9_]*)=({PLACE}(?:\|{PLACE})*)")
 SWEEP = "dec 20 1 10g"
 LEAST_POINTS = 100
 
-# ngspice keeps running its .control block after a failed analysis, so its log is read too.
-FAILURE = re.compile(r"^\s*error|simulation\(s\) aborted|operating point failed|no such vector", re.IGNORECASE)
-
 
 # ------------------------------------------------------------------------------
 # Netlist
 # ------------------------------------------------------------------------------
-
-def logical_lines(text):
-    """Lines of SPICE text with '+' continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def keyword(line):
-    words = line.split()
-    return words[0].lower() if words else ""
-
-
-def flatten(path, depth=0):
-    """The lines of a netlist with its .include files written in place, .end lines dropped."""
-    if depth > 10:
-        raise MeasurementError(f"{path}: includes nest more than 10 deep")
-    lines = []
-    for line in logical_lines(read_text(path)):
-        if keyword(line) in (".include", ".inc"):
-            name = line.split(None, 1)[1].strip().strip("\"'")
-            places = [name] if os.path.isabs(name) else [os.path.join(os.path.dirname(path), name), name]
-            found = [place for place in places if os.path.isfile(place)]
-            if not found:
-                raise MeasurementError(f"{path} includes {name}, which is not found")
-            lines += flatten(found[0], depth + 1)
-        elif keyword(line) != ".end":
-            lines.append(line)
-    return lines
-
 
 def mos_gate(line):
     """Tokens of a MOS instance line (name d g s b model ...) or None for any other line."""
@@ -237,30 +200,8 @@ def read_run(path):
 def simulate(folder, label, deck):
     """Run one probe deck in ngspice; returns frequency, T and whether the operating
     point came from ngspice's transient fallback."""
-    deck_path = os.path.join(folder, f"loop_{label}.spice")
-    log_path = os.path.join(folder, f"loop_{label}.log")
-    for name in (f"loop_{label}_voltage.txt", f"loop_{label}_current.txt"):
-        if os.path.exists(os.path.join(folder, name)):
-            os.remove(os.path.join(folder, name))
-    with open(deck_path, "w") as stream:
-        stream.write(deck)
-
-    with open(log_path, "w") as log:
-        try:
-            status = subprocess.run(["ngspice", "-b", os.path.basename(deck_path)], cwd=folder,
-                                    stdout=log, stderr=subprocess.STDOUT).returncode
-        except OSError as error:
-            raise MeasurementError(f"cannot start ngspice: {error.strerror}") from None
-    with open(log_path) as log:
-        text = log.read()
-    failures = [line.strip() for line in text.splitlines() if FAILURE.search(line)]
-    if status != 0 or failures:
-        # '=' is masked so that no line of ngspice's reads as a figure
-        first = failures[0].replace("=", ":") if failures else f"exit status {status}"
-        hint = ""
-        if "singular matrix" in text:
-            hint = "; a singular matrix can mean the subckt is placed more than once, with two probes"
-        raise MeasurementError(f"ngspice failed on loop {label} ({first}){hint}; see {log_path}")
+    outputs = [f"loop_{label}_voltage.txt", f"loop_{label}_current.txt"]
+    text = run_deck(folder, f"loop_{label}", deck, outputs)
 
     freq, v1, i1 = read_run(os.path.join(folder, f"loop_{label}_voltage.txt"))
     freq_2, v2, i2 = read_run(os.path.join(folder, f"loop_{label}_current.txt"))
@@ -276,11 +217,7 @@ def main(arguments):
                         help="a loop, probed at the MOS gates on NET; the first SUBCKT the netlist defines is used")
     options = parser.parse_args(arguments)
 
-    environment = {}
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        if not os.environ.get(name):
-            raise MeasurementError(f"{name} is not set; this runs as a signoff bench command")
-        environment[name] = os.environ[name]
+    environment = signoff_environment("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
     folder = environment["SIGNOFF_DIR"]
 
     try:

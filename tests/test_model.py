@@ -77,7 +77,7 @@ def twin_values():
             values.update(item.split("=") for item in match[1].split())
     declared = set(DECLARED.findall(MODEL.read_text())) - {"n"}
     wanted = {name for name in declared if not re.search(r"_[3-8]$", name)}
-    assert len(declared) == 30 + 8 * 14 and set(values) == wanted, sorted(set(values) ^ wanted)
+    assert len(declared) == 30 + 8 * 16 and set(values) == wanted, sorted(set(values) ^ wanted)
     return values
 
 

@@ -3,7 +3,8 @@
 * ==============================================================================
 
 * The model's equations written again with ideal L, R and C: the cell's lag is
-* a unit buffer into an RC node, its tanh output a B source. Every value is off
+* a unit buffer into an RC node after the lead-lag (an RC node of tp, m, and
+* v(m) + tz/tp (v(xi) - v(m))), its tanh output a B source. Every value is off
 * its default, and tap 1 differs from tap 2 in every parameter. The test reads
 * the .param lines below into the model's card (with n=2); gsign=-1 flips the
 * cells' sign in the twin only.
@@ -23,11 +24,11 @@
 
 * tap 1
 .param cbt_1=6f cct_1=30f cdiv_1=280f r1_1=160 r3_1=470 cpad_1=12f rb_1=25
-.param cin_1=55f gin_1=0.8m tau_1=1.2p gm_1=60m vx_1=0.09 go_1=25u co_1=14f
+.param cin_1=55f gin_1=0.8m tz_1=4p tp_1=2.5p tau_1=1.2p gm_1=60m vx_1=0.09 go_1=25u co_1=14f
 
 * tap 2
 .param cbt_2=4f cct_2=36f cdiv_2=320f r1_2=140 r3_2=530 cpad_2=18f rb_2=15
-.param cin_2=70f gin_2=1.3m tau_2=0.7p gm_2=40m vx_2=0.13 go_2=15u co_2=19f
+.param cin_2=70f gin_2=1.3m tz_2=3p tp_2=1.5p tau_2=0.7p gm_2=40m vx_2=0.13 go_2=15u co_2=19f
 
 * spiral: series l with r = 2 pi fq l / q, cp to gnd at each end
 .subckt twin_spiral a b gnd l=1p q=1 fq=1 cp=1f
@@ -83,7 +84,11 @@ cpad1   x1    gnd   {cpad_1}
 rb1     x1    xi1   {rb_1}
 cin1    xi1   gnd   {cin_1}
 rin1    xi1   gnd   {1/gin_1}
-elag1   lag1  gnd   xi1  gnd  1
+epole1  pole1  gnd   xi1  gnd  1
+rpole1  pole1  m1    1k
+cpole1  m1     gnd   {tp_1/1k}
+blead1  lead1  gnd   v={v(m1) + tz_1/tp_1*(v(xi1) - v(m1))}
+elag1   lag1  gnd   lead1  gnd  1
 rlag1   lag1  d1    1k
 clag1   d1    gnd   {tau_1/1k}
 bgm1    c1    gnd   i={gsign*gm_1*vx_1*tanh(v(d1)/vx_1)}
@@ -100,7 +105,11 @@ cpad2   x2    gnd   {cpad_2}
 rb2     x2    xi2   {rb_2}
 cin2    xi2   gnd   {cin_2}
 rin2    xi2   gnd   {1/gin_2}
-elag2   lag2  gnd   xi2  gnd  1
+epole2  pole2  gnd   xi2  gnd  1
+rpole2  pole2  m2    1k
+cpole2  m2     gnd   {tp_2/1k}
+blead2  lead2  gnd   v={v(m2) + tz_2/tp_2*(v(xi2) - v(m2))}
+elag2   lag2  gnd   lead2  gnd  1
 rlag2   lag2  d2    1k
 clag2   d2    gnd   {tau_2/1k}
 bgm2    c2    gnd   i={gsign*gm_2*vx_2*tanh(v(d2)/vx_2)}
