@@ -9,7 +9,7 @@ CORNERS  := tt,ss_cold,ss_hot,ff_cold,ff_hot
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 
-.PHONY: all setup netlists model layout layout-png layout-caps sim test pytest signoff review-run rsil-study crossings plots \
+.PHONY: all setup netlists model layout layout-png layout-caps sim test pytest signoff review-run rsil-study q10-study crossings plots \
         clean mismatch-groups
 
 all: netlists
@@ -19,7 +19,7 @@ all: netlists
 # ------------------------------------------------------------------------------
 setup:
 	PIP_DISABLE_PIP_VERSION_CHECK=1 PIP_ROOT_USER_ACTION=ignore PIP_NO_CACHE_DIR=1 \
-	    $(PYTHON) -m pip install --quiet numpy scikit-rf pytest matplotlib
+	    $(PYTHON) -m pip install --quiet numpy scipy scikit-rf pytest matplotlib
 
 # ------------------------------------------------------------------------------
 # xschem leaves to SPICE
@@ -77,11 +77,11 @@ layout-caps: netlists build/gain_row.gds
 	$(PYTHON) layout/netcap.py build/extracted/gain_row.spice $(CAP_NETS)
 
 # ------------------------------------------------------------------------------
-# Main job: S-parameters and noise at typical
+# Main job: S-parameters, noise and the model at typical
 # ------------------------------------------------------------------------------
-sim: netlists layout
-	-signoff sim $(CONFIG) sp noise --corner tt --samples 0
-	@cat build/signoff/cdtwa.sim.sp+noise/spec/table.md
+sim: netlists layout model
+	-signoff sim $(CONFIG) sp noise model --corner tt --samples 0 -j 3
+	@cat build/signoff/cdtwa.sim.sp+noise+model/spec/table.md
 
 # ------------------------------------------------------------------------------
 # Tests: known answers of rf/, then the sign-off
@@ -112,6 +112,15 @@ rsil-study: netlists
 	  sed 's/$(RPPD_TERM)/$(RSIL_TERM)/' build/$$leaf.spice > build/rsil/$$leaf.spice; \
 	done
 	signoff sim $(CONFIG) sp -D lines=build/rsil --corner ss_hot,ff_cold --samples 0 | tee build/rsil-study.log
+
+# The line spirals at Q = 10 (20 GHz) in place of 15, for the datasheet
+q10-study: netlists layout model
+	mkdir -p build/q10
+	for leaf in base_line collector_line; do \
+	  grep -q 'q=15 fq=20e9' build/$$leaf.spice || { echo "no Q = 15 line spiral in $$leaf" >&2; exit 1; }; \
+	  sed 's/q=15 fq=20e9/q=10 fq=20e9/' build/$$leaf.spice > build/q10/$$leaf.spice; \
+	done
+	signoff sim $(CONFIG) sp -D lines=build/q10 --corner $(CORNERS) --samples 0 -j 3 | tee build/q10-study.log
 
 # The specification's crossings: slow and cold at high supply, fast and hot at low
 # supply, and the passives against the transistors

@@ -27,7 +27,7 @@ TAP_PERIODS = 6
 TAP_SETTLE = 2
 
 # tone sweep of the model: available power (dBm), then periods run and measured
-TONE_DBM = np.concatenate([np.arange(-24.0, -8.0, 2.0), np.arange(-8.0, 12.5, 1.0)])
+TONE_DBM = np.concatenate([np.arange(-30.0, -8.0, 2.0), np.arange(-8.0, 12.5, 1.0)])
 TONE_PERIODS = 20
 TONE_WINDOW = 5
 
@@ -419,7 +419,7 @@ def main(arguments):
              [f"tone_{k}.txt" for k in range(len(TONE_DBM))])
     output = tone_powers(folder)
     with open(os.path.join(folder, "model_p1db.txt"), "w") as stream:
-        stream.write("input_dbm output_dbm\n")
+        stream.write("pin_dbm pout_dbm\n")
         stream.writelines(f"{power:.3f} {out:.4f}\n" for power, out in zip(TONE_DBM, output))
     _, p1db_out = compression_point(TONE_DBM, output)
 

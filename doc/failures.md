@@ -441,3 +441,21 @@ units at the same currents lowered σ of the supply current to 2.41 mA and that 
 nominal cell currents by up to 2.1 % (ss_hot), and with it the least |S21| under mismatch to 9.03 dB. Not taken; the
 row stays listed, with this attempt, 13.2 and 5.1 (four-unit references) and 7.3 (the PTAT core of the revision
 before) recorded.
+
+## 14. Model
+
+**14.1 A constant transconductance put the model 0.45 dB high below 10 GHz.** The first cut of the cell took gm and
+one lag from the tap's y21 at 20 GHz alone. The model met |S21| at 20 GHz within 0.03 dB at tt, but stood 0.45 to
+0.5 dB above the transistors from 300 MHz to 10 GHz and 0.5 dB below them at 35 GHz, because the emitter capacitor
+bypasses R_E more as the frequency rises: the tap's transconductance at the base rises from 50.3 mS at 1 GHz to
+54.2 mS at 25 GHz while its phase lags by 6°. A zero and a second pole (tz, tp) now carry the bypass, and gm, tz, tp
+and tau are fitted to the tap's transconductance from 1 to 30 GHz (1.2 % worst error at tt). The model then follows
+the transistors within 0.12 dB from 300 MHz to 35 GHz and within 0.7 ps of group delay from 1 to 30 GHz (bench model,
+`signoff sim signoff/cdtwa.toml model --corner tt --samples 0`, comparing its amplifier.s2p and model.s2p).
+
+**14.2 A negative base resistance and input conductance.** With R_E's capacitor the HBT's input resistance turns
+negative with frequency (the emitter impedance seen through β is capacitive), and at the base node the real part of
+the transistor's admittance falls from 0.058 mS at 1 GHz to −0.15 mS at 19 GHz at tt; at ff_cold it is negative
+(−1.7 µS) already at 1 GHz, and the characterisation stopped there on "gin not positive". Both r_b and g_in are now
+floored at 0 and the run prints a note for each tap that needed it. They are small beside the feed R3 (2 mS), and
+the model's agreement at 20 GHz is 0.02 to 0.10 dB at the five corners with the floors in place.
