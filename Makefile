@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 
 .PHONY: all setup netlists layout layout-png layout-caps sim test pytest signoff review-run rsil-study crossings plots clean \
-        mismatch-groups
+        mismatch-groups large-signal plots-large-signal
 
 all: netlists
 
@@ -113,10 +113,19 @@ crossings: netlists layout
 	signoff sim studies/crossings.toml sp noise function startup loop swing --corner $(CROSSINGS) \
 	    --samples 0 -j 4 | tee build/crossings.log
 
-# Datasheet figures; doc/plots.py writes doc/sparams.png and doc/noise.png
+# Datasheet figures; doc/plots.py writes doc/sparams.png, doc/noise.png and doc/group_delay.png
 plots: netlists layout
-	signoff sim $(CONFIG) sp noise --corner $(CORNERS) --samples 0
+	signoff sim $(CONFIG) sp noise --corner $(CORNERS) --samples 0 -j 2
 	$(PYTHON) doc/plots.py
+
+# Output P1dB at 20 GHz (bench p1db, about 7 minutes a corner on one core) and the
+# transistors' group delay (bench sp), at tt and ss_hot
+large-signal: netlists layout
+	set -o pipefail; signoff sim $(CONFIG) p1db sp --corner tt,ss_hot --samples 0 -j 2 | tee build/large-signal.log
+
+# doc/p1db.png from the large-signal run
+plots-large-signal: large-signal
+	$(PYTHON) doc/plots.py large-signal
 
 clean:
 	rm -rf build

@@ -83,8 +83,8 @@ signoff/cdtwa.toml and signoff/gain_row.toml):
 |---|---|
 | hw/ | leaves in xschem (gain_cell, bias_mirror, base_line, collector_line, ptat_bias, cascode_bias), gain_row and the top cdtwa in SPICE, the spiral model, the board parts (application.spice) |
 | layout/ | the Magic script of gain_row and its PCell, EXTBlock, picture and capacitance scripts |
-| bench/ | ngspice decks: sp, noise, swing, power, function, startup, dcop, supply, dcload, collector, and the loop fixture |
-| rf/ | S-parameter, noise-figure, settling and loop-gain measurements (numpy, scikit-rf) |
+| bench/ | ngspice decks: sp, noise, swing, power, function, startup, dcop, supply, dcload, collector, p1db, and the loop fixture |
+| rf/ | S-parameter, noise-figure, settling, loop-gain and compression measurements (numpy, scikit-rf) |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | studies/ | recorded runs outside CI: crossings, device-group mismatch, the drawn-load study, the route study |
 | tests/ | known-answer tests; cases/ holds their inputs, faults/ the planted faults |
@@ -94,5 +94,6 @@ signoff/cdtwa.toml and signoff/gain_row.toml):
 targets record runs longer than CI needs: `review-run` (operating point and S-parameters at the five corners),
 `rsil-study` (the lines with rsil terminations at ss_hot and ff_cold), `crossings` (six crossings of the
 specification's ranges, studies/crossings.toml), `mismatch-groups` (the cell-current spread, one device group's
-mismatch at a time), `layout-caps` (the drawn row's wiring capacitance) and `plots` (doc/sparams.png and
-doc/noise.png).
+mismatch at a time), `layout-caps` (the drawn row's wiring capacitance), `plots` (doc/sparams.png,
+doc/noise.png and doc/group_delay.png), `large-signal` (output P1dB at 20 GHz and group delay on the transistors,
+tt and ss_hot, about 7 minutes a corner) and `plots-large-signal` (that run, then doc/p1db.png).
