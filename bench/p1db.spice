@@ -35,7 +35,7 @@ save outx
 * A small tone settles within 60 periods and is read in two windows of 10
 * periods after it. A compressing tone pulls the collector line's DC level
 * down for tens of ns, the board's choke being slow to follow the rectified
-* current, and its fundamental then rises by up to 0.1 dB after 4 ns; so from
+* current, and its fundamental then rises by about 0.1 dB after 4 ns; so from
 * 0.25 dB of compression on each step runs 20 ns and is read at 10 and 20 ns.
 * The two windows must agree within 0.05 dB, or the output is still moving;
 * past 1 dB of compression they no longer do, so the sweep ends there.

@@ -139,9 +139,9 @@ def p1db(target, model=None):
             power.plot(model_in, model_out, color=color, linestyle="--", label=f"{corner}, model")
             gain.plot(model_in, model_out - model_in, color=color, linestyle="--", label=f"{corner}, model")
     power.set(xlabel="available input power (dBm)", ylabel="output power (dBm)",
-              title="output fundamental at 20 GHz")
+              title="output fundamental at 20 GHz, transistors")
     gain.set(xlabel="available input power (dBm)", ylabel="gain (dB)",
-             title="gain at 20 GHz; dotted: 1 dB below small-signal")
+             title="gain at 20 GHz (dotted: 1 dB compressed)")
     for axes in (power, gain):
         axes.grid(True, alpha=0.3)
         axes.legend(fontsize=7)
