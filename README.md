@@ -86,7 +86,7 @@ signoff/cdtwa.toml and signoff/gain_row.toml):
 | bench/ | ngspice decks: sp, noise, swing, power, function, startup, dcop, supply, dcload, collector, p1db, and the loop fixture |
 | rf/ | S-parameter, noise-figure, settling, loop-gain and compression measurements (numpy, scikit-rf) |
 | signoff/ | the two configurations, the locked limits and the pending list |
-| studies/ | recorded runs outside CI: crossings, device-group mismatch, the drawn-load study, the route study |
+| studies/ | recorded runs outside CI: crossings, device-group mismatch, the drawn-load study, the route study, a compressed tone held for 60 ns |
 | tests/ | known-answer tests; cases/ holds their inputs, faults/ the planted faults |
 | doc/ | design review, datasheet, review table, failure notes, plots |
 

@@ -119,6 +119,46 @@ and noise on the extracted core). Figure 3 is the drawn core, from `make layout-
 
 ![gain_row as drawn](gain_row_layout.png)
 
+### 4.1 Large-signal and delay, transistors
+
+The figures below come from `make large-signal`, which runs `signoff sim signoff/cdtwa.toml p1db sp --corner
+tt,ss_hot --samples 0 -j 2` on the extracted core with the board parts of section 2. The other three corners were
+not run. The specification's P1dB and group-delay rows belong to the model, which is not built yet, so these are the
+transistors' figures that it will be compared with.
+
+| figure | tt | ss_hot |
+|---|---|---|
+| output P1dB at 20 GHz (dBm) | 5.41 | 5.11 |
+| input P1dB at 20 GHz, available power (dBm) | −3.66 | −3.54 |
+| small-signal gain at 20 GHz from the power sweep (dB) | 10.075 | 9.654 |
+| S21 at 20 GHz, bench sp (dB) | 10.074 | 9.654 |
+| group delay, mean over 1-30 GHz (ps) | 12.9 | 14.2 |
+| group delay, largest deviation from the mean over 1-30 GHz (ps) | 12.9 | 16.3 |
+
+Bench p1db drives the amplifier from a 50 Ω source at 20 GHz and steps the available power from −30 dBm until the
+gain has fallen 1 dB. Each step is a transient from the operating point, and the fundamental across the 50 Ω load
+comes from its cosine and sine integrals over two windows of ten periods, which must agree within 0.05 dB.
+rf.compression fits the small-signal gain on the steps at least 15 dB below the compression point and interpolates
+the 1 dB crossing. A compressing tone draws more average collector current, which the board's choke supplies only
+after tens of ns: at −3 dBm c0 sags by 0.13 V (tt) and 0.05 V (ss_hot) within 4 ns, and the fundamental then
+rises by 0.04 dB (tt) and 0.12 dB (ss_hot) up to 20 ns. Steps from 0.25 dB of compression on therefore run 20 ns.
+Held for 60 ns (`signoff sim studies/p1db_hold.toml p1db_hold --corner tt,ss_hot --samples 0 -j 2`), the last step
+(−3 dBm) moves by a further −0.015 dB (tt) and −0.012 dB (ss_hot) after 20 ns, while c0 is still 70 mV (tt) and
+20 mV (ss_hot) below its idle level. The bias loops, with time constants of hundreds of ns and more, are not followed, so P1dB is
+that of a tone held for 20 ns. The sweep stops at 1 dB of compression because further steps do not settle within
+20 ns (at −1 dBm the two windows differed by more than 0.05 dB at both corners).
+
+From 3 to 30 GHz the group delay stays within 12.1 to 14.5 ps at tt and 13.0 to 18.5 ps at ss_hot. The deviation
+over 1-30 GHz is set below 3 GHz, where the delay falls from 22 ps at 1 GHz to about 0 ps near 1.7 GHz and |S21|
+has a shallow minimum (9.76 dB at 1.8 GHz at tt, 0.5 dB below its 1 GHz value; Figure 4).
+
+![Group delay at the five corners](group_delay.png)
+
+![Output power and gain against input power at 20 GHz](p1db.png)
+
+Figure 4 (group delay) comes from the same runs as Figure 1 (`make plots`), and Figure 5 from `make
+plots-large-signal`, which draws doc/p1db.png from the run above.
+
 ## 5. Design
 
 ### 5.1 Blocks
