@@ -28,9 +28,9 @@ SOURCE_OHMS = 50.0
 # runs of `make plots` and `make large-signal`
 RUNS = {
     "corners": (ROOT / "build/signoff/cdtwa.sim.sp+noise/spec", "make plots",
-                f"signoff sim signoff/cdtwa.toml sp noise --corner {','.join(CORNERS)}"),
+                f"signoff sim signoff/cdtwa.toml sp noise --corner {','.join(CORNERS)} --samples 0"),
     "large-signal": (ROOT / "build/signoff/cdtwa.sim.p1db+sp/spec", "make large-signal",
-                     f"signoff sim signoff/cdtwa.toml p1db sp --corner {','.join(LARGE_SIGNAL_CORNERS)}"),
+                     f"signoff sim signoff/cdtwa.toml p1db sp --corner {','.join(LARGE_SIGNAL_CORNERS)} --samples 0"),
 }
 DELAY_PLOT_BAND = (1e9, 40e9)
 CAPTION_SIZE = 7
