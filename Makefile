@@ -118,7 +118,7 @@ plots: netlists layout
 	signoff sim $(CONFIG) sp noise --corner $(CORNERS) --samples 0 -j 2
 	$(PYTHON) doc/plots.py
 
-# Output P1dB at 20 GHz (bench p1db, about 7 minutes a corner on one core) and the
+# Output P1dB at 20 GHz (bench p1db, about 6.5 minutes a corner on one core) and the
 # transistors' group delay (bench sp), at tt and ss_hot
 large-signal: netlists layout
 	set -o pipefail; signoff sim $(CONFIG) p1db sp --corner tt,ss_hot --samples 0 -j 2 | tee build/large-signal.log

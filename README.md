@@ -96,4 +96,4 @@ targets record runs longer than CI needs: `review-run` (operating point and S-pa
 specification's ranges, studies/crossings.toml), `mismatch-groups` (the cell-current spread, one device group's
 mismatch at a time), `layout-caps` (the drawn row's wiring capacitance), `plots` (doc/sparams.png,
 doc/noise.png and doc/group_delay.png), `large-signal` (output P1dB at 20 GHz and group delay on the transistors,
-tt and ss_hot, about 7 minutes a corner) and `plots-large-signal` (that run, then doc/p1db.png).
+tt and ss_hot, about 6.5 minutes a corner) and `plots-large-signal` (that run, then doc/p1db.png).
