@@ -9,8 +9,8 @@ CORNERS  := tt,ss_cold,ss_hot,ff_cold,ff_hot
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 
-.PHONY: all setup netlists model layout layout-png layout-caps sim test pytest signoff review-run rsil-study q10-study crossings plots \
-        clean mismatch-groups
+.PHONY: all setup netlists model layout layout-png layout-caps sim test pytest signoff review-run rsil-study q10-study \
+        crossings plots clean mismatch-groups large-signal plots-large-signal
 
 all: netlists
 
@@ -98,14 +98,14 @@ signoff: netlists layout model
 # ------------------------------------------------------------------------------
 # Recorded runs, longer than CI
 # ------------------------------------------------------------------------------
-review-run: netlists
+review-run: netlists layout model
 	signoff sim $(CONFIG) dcop sp --corner $(CORNERS) --samples 0 --schematic | tee build/review-run.log
 
 # The 45 ohm terminations in rsil (2 um x 11.6 um) in place of rppd, for DR11
 RPPD_TERM := rppd w=10e-6 l=1.46e-6
 RSIL_TERM := rsil w=2e-6 l=11.6e-6
 
-rsil-study: netlists
+rsil-study: netlists layout model
 	mkdir -p build/rsil
 	for leaf in base_line collector_line; do \
 	  grep -q '$(RPPD_TERM)' build/$$leaf.spice || { echo "no rppd termination in $$leaf" >&2; exit 1; }; \
@@ -128,14 +128,25 @@ CROSSINGS := x_ff_hot_lowv,x_ss_cold_highv
 CROSSINGS := $(CROSSINGS),x_hbt_slow_passives_fast_hot,x_hbt_slow_passives_fast_cold
 CROSSINGS := $(CROSSINGS),x_hbt_fast_passives_slow_cold,x_hbt_fast_passives_slow_hot
 
-crossings: netlists layout
+crossings: netlists layout model
 	signoff sim studies/crossings.toml sp noise function startup loop swing --corner $(CROSSINGS) \
 	    --samples 0 -j 4 | tee build/crossings.log
 
-# Datasheet figures; doc/plots.py writes doc/sparams.png and doc/noise.png
-plots: netlists layout
-	signoff sim $(CONFIG) sp noise --corner $(CORNERS) --samples 0
+# Datasheet figures; doc/plots.py writes doc/sparams.png, doc/noise.png, doc/group_delay.png
+# and doc/model.png
+plots: netlists layout model
+	set -o pipefail; signoff sim $(CONFIG) sp noise model --corner $(CORNERS) --samples 0 -j 3 | tee build/plots.log
 	$(PYTHON) doc/plots.py
+
+# Output P1dB at 20 GHz (bench p1db, about 6.5 minutes a corner on one core), the
+# transistors' group delay (bench sp) and the model's figures, at tt and ss_hot
+large-signal: netlists layout model
+	set -o pipefail; signoff sim studies/large_signal.toml p1db sp model --corner tt,ss_hot --samples 0 -j 3 \
+	    | tee build/large-signal.log
+
+# doc/p1db.png from the large-signal run
+plots-large-signal: large-signal
+	$(PYTHON) doc/plots.py large-signal
 
 clean:
 	rm -rf build
@@ -146,6 +157,6 @@ clean:
 MM_CORNER  ?= ff_hot
 MM_SAMPLES ?= 10
 
-mismatch-groups: netlists
+mismatch-groups: netlists layout model
 	$(PYTHON) studies/mismatch_groups.py --corner $(MM_CORNER) --samples $(MM_SAMPLES) -j 3 \
 	    --out build/mismatch_groups.md
