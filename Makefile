@@ -101,26 +101,27 @@ signoff: netlists layout model
 review-run: netlists layout model
 	signoff sim $(CONFIG) dcop sp --corner $(CORNERS) --samples 0 --schematic | tee build/review-run.log
 
+# $(call line_variant,FOLDER,TEXT,NEW): both line leaves with TEXT replaced by NEW, in build/FOLDER
+define line_variant
+	mkdir -p build/$(1)
+	for leaf in base_line collector_line; do \
+	  grep -q '$(2)' build/$$leaf.spice || { echo "no '$(2)' in $$leaf" >&2; exit 1; }; \
+	  sed 's/$(2)/$(3)/' build/$$leaf.spice > build/$(1)/$$leaf.spice; \
+	done
+endef
+
 # The 45 ohm terminations in rsil (2 um x 11.6 um) in place of rppd, for DR11
 RPPD_TERM := rppd w=10e-6 l=1.46e-6
 RSIL_TERM := rsil w=2e-6 l=11.6e-6
 
 rsil-study: netlists layout model
-	mkdir -p build/rsil
-	for leaf in base_line collector_line; do \
-	  grep -q '$(RPPD_TERM)' build/$$leaf.spice || { echo "no rppd termination in $$leaf" >&2; exit 1; }; \
-	  sed 's/$(RPPD_TERM)/$(RSIL_TERM)/' build/$$leaf.spice > build/rsil/$$leaf.spice; \
-	done
-	signoff sim $(CONFIG) sp -D lines=build/rsil --corner ss_hot,ff_cold --samples 0 | tee build/rsil-study.log
+	$(call line_variant,rsil,$(RPPD_TERM),$(RSIL_TERM))
+	set -o pipefail; signoff sim $(CONFIG) sp -D lines=build/rsil --corner ss_hot,ff_cold --samples 0 | tee build/rsil-study.log
 
 # The line spirals at Q = 10 (20 GHz) in place of 15, for the datasheet
 q10-study: netlists layout model
-	mkdir -p build/q10
-	for leaf in base_line collector_line; do \
-	  grep -q 'q=15 fq=20e9' build/$$leaf.spice || { echo "no Q = 15 line spiral in $$leaf" >&2; exit 1; }; \
-	  sed 's/q=15 fq=20e9/q=10 fq=20e9/' build/$$leaf.spice > build/q10/$$leaf.spice; \
-	done
-	signoff sim $(CONFIG) sp -D lines=build/q10 --corner $(CORNERS) --samples 0 -j 3 | tee build/q10-study.log
+	$(call line_variant,q10,q=15 fq=20e9,q=10 fq=20e9)
+	set -o pipefail; signoff sim $(CONFIG) sp -D lines=build/q10 --corner $(CORNERS) --samples 0 -j 3 | tee build/q10-study.log
 
 # The specification's crossings: slow and cold at high supply, fast and hot at low
 # supply, and the passives against the transistors

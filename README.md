@@ -28,7 +28,9 @@ cells' bias return. The gain cells and the mirror (gain_row) are drawn in Magic 
 The table gives the worst value of each row over the five corners (tt; ss and ff at both temperature ends and their
 supply end), from `signoff run signoff/cdtwa.toml` with gain_row drawn and extracted and the other blocks as
 schematics, and with the board parts of hw/application.spice in every bench. The drawn core alone passes
-`signoff run signoff/gain_row.toml` (DRC, LVS, S21 at 1 GHz at the five corners). The model rows have no bench yet.
+`signoff run signoff/gain_row.toml` (DRC, LVS, S21 at 1 GHz at the five corners). The last three rows are the
+model's (model/cdtwa.va, with each tap characterised at the corner by bench model); the two stretch rows gate
+nothing.
 
 | row | limit | worst | at | status |
 |---|---|---|---|---|
@@ -50,25 +52,29 @@ schematics, and with the board parts of hw/application.spice in every bench. The
 | least S21, 50 MHz-35 GHz, 10 mismatch samples at the four outer corners (own row) | ≥ 9 dB | 8.79 dB | ss_cold, 4 samples | missed |
 | largest S21, 50 MHz-35 GHz, 10 mismatch samples at the four outer corners (own row) | ≤ 12 dB | 12.65 dB | ff_hot and ff_cold, 1 sample each | missed |
 | start-up settling, 10 mismatch samples (own row) | ≤ 15 µs | 12.67 µs | ff_cold | met |
-| model against transistors at 20 GHz | ≤ 0.7 dB | | | not built |
+| model against transistors, S21 at 20 GHz | ≤ 0.7 dB | 0.10 dB | ss_hot | met |
+| group delay, 1-30 GHz, model (stretch) | within ±6 ps | 16.4 ps | ss_hot | missed |
+| output P1dB at 20 GHz, model (stretch) | ≥ 0 dBm | 2.57 dBm | ss_cold | met |
 
-The transistors' group delay varies by 10.8 (ff_cold) to 16.3 ps (ss_hot) about its mean from 1 to 30 GHz
-(gd_dev_ps of bench sp in the same run; 12.9 ps at tt, where the first cut gave 42.6 ps); the specification's
-±6 ps row is the model's. On the extracted row the operating point of two of the ten ff_cold mismatch samples of
-bench sp does not converge (doc/failures.md 11.5), so the mismatch rows there rest on eight samples. What is not met
+The transistors' group delay varies by 10.8 (ff_cold) to 16.3 ps (ss_hot) about its mean from 1 to 30 GHz, the
+model's by 10.1 to 16.4 ps; the model places the cause in the collector feed's resonance with the board choke near
+1.8 GHz (doc/datasheet.md, section 6.3). The transistors' output P1dB at 20 GHz is 5.41 dBm at tt and 5.11 dBm at
+ss_hot (`make large-signal`), against the model's 5.72 and 8.65 dBm: the model compresses in the cells only. On the
+extracted row the operating point of two of the ten ff_cold mismatch samples of bench sp does not converge
+(doc/failures.md 11.5), so the mismatch rows there rest on eight samples. What is not met
 or not built yet is listed in signoff/pending, which CI prints. The
 datasheet is doc/datasheet.md, the review table doc/review.md, the design review doc/design_review.rst, and design
 failures with their fixes are in doc/failures.md.
 
 ## Set-up and tests
 
-The project needs ngspice, xschem, Magic, KLayout's Python module in `$PYTHON_EXE` (for the kit's npn13G2 PCells),
-GNU make, Python 3 with pip, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and the sign-off command `signoff`,
+The project needs ngspice, xschem, Magic, OpenVAF (`openvaf`, for the model), KLayout's Python module in
+`$PYTHON_EXE` (for the kit's npn13G2 PCells), GNU make, Python 3 with pip, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and the sign-off command `signoff`,
 which runs the benches at every corner, checks the drawn core's DRC and LVS and judges each row. Only the last line of
 `signoff run`, SIGNOFF PASS, is signed off; SIGNOFF OPEN means every failure is on the pending list.
 
-Set up, then run the main job (S-parameters and noise at the typical corner on the extracted core, with the
-results table):
+Set up, then run the main job (S-parameters, noise and the model's figures at the typical corner on the extracted
+core, with the results table):
 
     make setup sim
 
@@ -83,17 +89,20 @@ signoff/cdtwa.toml and signoff/gain_row.toml):
 |---|---|
 | hw/ | leaves in xschem (gain_cell, bias_mirror, base_line, collector_line, ptat_bias, cascode_bias), gain_row and the top cdtwa in SPICE, the spiral model, the board parts (application.spice) |
 | layout/ | the Magic script of gain_row and its PCell, EXTBlock, picture and capacitance scripts |
-| bench/ | ngspice decks: sp, noise, swing, power, function, startup, dcop, supply, dcload, collector, p1db, and the loop fixture |
-| rf/ | S-parameter, noise-figure, settling, loop-gain and compression measurements (numpy, scikit-rf) |
+| model/ | cdtwa.va, the OpenVAF model of N line sections with per-tap cells |
+| bench/ | ngspice decks: sp, noise, swing, power, function, startup, dcop, supply, dcload, collector, p1db, and the fixtures of the loop and model benches |
+| rf/ | S-parameter, noise-figure, settling, loop-gain and compression measurements, and the model bench's tap characterisation (numpy, scipy, scikit-rf) |
 | signoff/ | the two configurations, the locked limits and the pending list |
-| studies/ | recorded runs outside CI: crossings, device-group mismatch, the drawn-load study, the route study, a compressed tone held for 60 ns |
+| studies/ | recorded runs outside CI: crossings, device-group mismatch, the drawn-load study, the route study, the transistor power sweep, a compressed tone held for 60 ns |
 | tests/ | known-answer tests; cases/ holds their inputs, faults/ the planted faults |
 | doc/ | design review, datasheet, review table, failure notes, plots |
 
-`make layout` writes build/gain_row.gds and `make layout-png` the picture doc/gain_row_layout.png. Other make
+`make model` compiles model/cdtwa.va to build/cdtwa.osdi, which every simulation loads. `make layout` writes
+build/gain_row.gds and `make layout-png` the picture doc/gain_row_layout.png. Other make
 targets record runs longer than CI needs: `review-run` (operating point and S-parameters at the five corners),
-`rsil-study` (the lines with rsil terminations at ss_hot and ff_cold), `crossings` (six crossings of the
+`rsil-study` (the lines with rsil terminations at ss_hot and ff_cold), `q10-study` (the line spirals at Q = 10),
+`crossings` (six crossings of the
 specification's ranges, studies/crossings.toml), `mismatch-groups` (the cell-current spread, one device group's
 mismatch at a time), `layout-caps` (the drawn row's wiring capacitance), `plots` (doc/sparams.png,
-doc/noise.png and doc/group_delay.png), `large-signal` (output P1dB at 20 GHz and group delay on the transistors,
+doc/noise.png, doc/group_delay.png and doc/model.png), `large-signal` (output P1dB at 20 GHz and group delay on the transistors,
 tt and ss_hot, about 6.5 minutes a corner) and `plots-large-signal` (that run, then doc/p1db.png).

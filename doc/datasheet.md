@@ -1,18 +1,37 @@
 # cdtwa datasheet
 
 cdtwa is a 50 Ω capacitive-division traveling-wave amplifier in IHP SG13G2 for the receive path of a 100 Gb/s-class
-optical receiver, placed after the TIA. Four npn13G2 cascode cells drive a lumped collector line from a lumped base
+optical receiver, placed after the TIA. It gives 9 to 12 dB of flat gain from 50 MHz to beyond 35 GHz from a single
+2.25 to 2.75 V supply over -40 to 125 °C. Four npn13G2 cascode cells drive a lumped collector line from a lumped base
 line. A series cap_cmim ahead of each cell divides its input capacitance (Agarwal et al., Sec. II, eqs. (3), (4)
 and (7)); an rsil resistor across it and an rppd lower arm make the divider resistive below a few GHz, so the gain
 holds from a few MHz up. Emitter degeneration of the cells makes the gain depend less on current, temperature and
-the HBT's corner. A PTAT reference and a replica mirror set the cells' current; the mirror's follower drives the
-cells' bias return.
+the HBT's corner. A PTAT reference and a replica mirror set the cells' current, and the mirror's follower drives the
+cells' bias return. The gain cells and the mirror (gain_row) are drawn in Magic; the lines, the bias blocks and the
+spirals are schematics.
 
-Every figure below names its run. "Extracted" means gain_row (the four cells and the mirror) drawn in Magic and
-extracted with its wiring capacitance, the other blocks as schematics; every bench carries the board parts of
-section 2.
+Every figure below names its run and says where it comes from: "extracted" means gain_row drawn and extracted with
+its wiring capacitance and the other blocks as schematics, "schematic" means every block as a schematic, and "model"
+means the behavioural model of section 6. Every bench carries the board parts of section 3.
 
-## 1. Pins
+## 1. Block diagram
+
+```
+            220 pF
+ rfin ──┤├── in ──Lb/2── b1 ──Lb── b2 ──Lb── b3 ──Lb── b4 ──Lb/2── Rt ── term ──┤├ 220 pF    base_line
+                         │         │         │         │
+       ┌─────────────────┴─────────┴─────────┴─────────┴──┐  ┌─────────────┐ iref, ioff ┌───────────┐
+       │ gain_row, drawn: 4 × gain_cell + bias_mirror     │  │ bias_mirror │◄───────────│ ptat_bias │
+       │ cell: Cdiv ∥ R1 (rsil), R3 to bias, Cpad,        │◄─┤ follower,   │            └─────┬─────┘
+       │       CE + R_E ∥ Ce, CB                          │  │ xrs → bias  │                  │ icas
+       │                                                  │◄── vcas ── cascode_bias ◄────────┘
+       └───────┬─────────┬─────────┬─────────┬────────────┘                ▲ senses c0 (RC)
+               c1        c2        c3        c4
+ back ─Rb─ c0 ──Lc/2── c1 ──Lc── c2 ──Lc── c3 ──Lc── c4 ──Lc/2── out ──┤├ 10 nF ── rfout     collector_line
+ (10 nF)    └── Liso ── Rdc ── Lch ── vcol ── 1 µH board choke ── supply
+```
+
+## 2. Pins
 
 The table lists the top cell's ports (hw/cdtwa.spice). DC levels are from `make review-run` (bench dcop at the five
 corners, schematic).
@@ -21,7 +40,7 @@ corners, schematic).
 |---|---|---|---|
 | in | 0.80 to 0.93 V, the cells' base level | RF input, 50 Ω | DC block, 220 pF broadband; never DC-coupled (a 0 V source turns the cells off, one 0.1 V above the pin triples their current) |
 | out | V(c0), 1.7 to 2.5 V | RF output, 50 Ω, at the collector line's DC level | DC block, 10 nF broadband |
-| term | as in | return of the base line's far termination | 220 pF to gnd (C0G); never to gnd or another net; without it |S21| reaches 13 dB at 50 MHz |
+| term | as in | return of the base line's far termination | 220 pF to gnd (C0G); never to gnd or another net; without it S21 reaches 13 dB at 50 MHz |
 | back | as out | return of the collector line's back termination | 10 nF to gnd |
 | vcol | supply | collector DC feed | 1 µH broadband choke from the supply, at most 0.2 pF across it |
 | vcc | 2.25 to 2.75 V | supply of the bias and decoupling | the supply, through its lead |
@@ -31,7 +50,7 @@ vcol must come from the same supply as vcc: from a higher rail the CE's Vce exce
 (1.53 V at tt from 3.3 V, design review R5.5). The board choke's own capacitance sets the passband near 1 GHz: with
 1 pF the least |S21| falls to 8.5 dB at 0.78 GHz (R5.6), so a broadband (conical) choke is required.
 
-## 2. Application circuit and operating conditions
+## 3. Application circuit and operating conditions
 
 Every bench carries these board parts (hw/application.spice). Each part behind a low-frequency pin sits behind
 0.5 nH and 0.1 Ω of bond wire; each capacitor carries its ESR and ESL.
@@ -65,10 +84,10 @@ The five corners that every row is judged at are the following.
 | ff_cold | ff | bcs | 2.75 | -40 |
 | ff_hot | ff | bcs | 2.75 | 125 |
 
-## 3. Electrical characteristics
+## 4. Electrical characteristics
 
-The table gives each figure at the five corners on the extracted core, from `signoff run signoff/cdtwa.toml` (the
-same runs as CI).
+The table gives each figure at the five corners, extracted, from `signoff run signoff/cdtwa.toml` (the same runs as
+CI; the S-parameter rows are repeated by `make plots`, which gives the same values).
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -81,16 +100,17 @@ same runs as CI).
 | largest S22, 1-30 GHz (dB) | ≤ −7 | −24.3 | −20.3 | −19.1 | −19.4 | −19.5 |
 | least μ, 0.1-100 GHz | ≥ 1.05 | 1.81 | 1.74 | 1.77 | 2.06 | 2.03 |
 | NF at 20 GHz, from .noise (dB) | ≤ 9 | 5.43 | 4.92 | 6.62 | 4.64 | 6.22 |
-| group delay, mean / largest deviation 1-30 GHz (ps) | | 12.9 / 12.9 | 13.4 / 14.0 | 14.2 / 16.3 | 11.8 / 10.8 | 12.3 / 12.3 |
+| group delay, mean / largest deviation 1-30 GHz, transistors (ps) | | 12.9 / 12.9 | 13.4 / 14.0 | 14.2 / 16.3 | 11.8 / 10.8 | 12.3 / 12.3 |
 | transient gain, -20 dBm at 10 GHz (dB) | ≥ 9 | 9.79 | 9.41 | 10.02 | 9.76 | 10.02 |
 | start-up settling (µs) | ≤ 15 | 12.43 | 12.60 | 12.65 | 12.61 | 12.12 |
 | least bias loop phase margin (°) | ≥ 45 | 77.3 | 79.0 | 78.1 | 75.3 | 75.3 |
 | supply power (mW) | ≤ 80 at tt | 41.8 | | | | |
 
-The group delay is the transistors' (bench sp); the specification's ±6 ps row belongs to the model, which is not
-built yet. Device stress is judged at 2.75 V and both temperature ends, with the fundamental across the load set
-within 0.05 dB of 0 dBm at 1 GHz and then at 20 GHz and checked to have settled (bench swing): the largest Vce of any
-npn13G2, bias devices included, is 1.40 V (ff, -40 °C) against 1.5 V.
+The group delay here is the transistors' (bench sp); section 6 gives the model's, which the specification's
+±6 ps row judges. Device stress is judged at 2.75 V and both temperature ends, with the fundamental across the load
+set within 0.05 dB of 0 dBm at 1 GHz and then at 20 GHz and checked to have settled (bench swing): the largest Vce of
+any npn13G2, bias devices included, is 1.40 V (ff, -40 °C) against 1.5 V. The lowest frequency with gain, f_low, is
+2.1 to 3.2 MHz; the term capacitor and the input block set it (section 3).
 
 Over ten fixed-seed mismatch samples of the same run, on the extracted core:
 
@@ -107,24 +127,11 @@ are the largest contributors to the cells' current spread (`make mismatch-groups
 At ss_cold the corners leave only 0.14 dB for mismatch. Two of the ten ff_cold samples find no operating point on the
 extracted row (doc/failures.md 11.5), so ff_cold rests on eight.
 
-## 4. Typical performance
+## 5. Large-signal and delay, transistors
 
-Figure 1 shows |S21|, |S11| and |S22| at the five corners from 1 MHz to 100 GHz, and Figure 2 the noise figure
-from .noise; both come from `make plots` (doc/plots.py, which writes the two PNG files from the runs of bench sp
-and noise on the extracted core). Figure 3 is the drawn core, from `make layout-png`.
-
-![S-parameters at the five corners](sparams.png)
-
-![Noise figure at the five corners](noise.png)
-
-![gain_row as drawn](gain_row_layout.png)
-
-### 4.1 Large-signal and delay, transistors
-
-The figures below come from `make large-signal`, which runs `signoff sim signoff/cdtwa.toml p1db sp --corner
-tt,ss_hot --samples 0 -j 2` on the extracted core with the board parts of section 2. The other three corners were
-not run. The specification's P1dB and group-delay rows belong to the model, which is not built yet, so these are the
-transistors' figures that it will be compared with.
+The figures below come from `make large-signal`, which runs `signoff sim studies/large_signal.toml p1db sp model
+--corner tt,ss_hot --samples 0 -j 3`, extracted. The other three corners were not run: the power sweep takes about
+6.5 minutes a corner, outside CI. Section 6 compares them with the model's.
 
 | figure | tt | ss_hot |
 |---|---|---|
@@ -150,18 +157,95 @@ that of a tone held for 20 ns. The sweep stops at 1 dB of compression because fu
 
 From 3 to 30 GHz the group delay stays within 12.1 to 14.5 ps at tt and 13.0 to 18.5 ps at ss_hot. The deviation
 over 1-30 GHz is set below 3 GHz, where the delay falls from 22 ps at 1 GHz to about 0 ps near 1.7 GHz and |S21|
-has a shallow minimum (9.76 dB at 1.8 GHz at tt, 0.5 dB below its 1 GHz value; Figure 4).
+has a shallow minimum (9.76 dB at 1.8 GHz at tt, 0.5 dB below its 1 GHz value). The model locates its cause
+(section 6.3).
+
+## 6. Model
+
+### 6.1 The model and its parameters
+
+model/cdtwa.va (OpenVAF, module cdtwa_model, continuous-time) has cdtwa's pins and its topology with each cascode
+replaced by a behavioural cell. It holds n sections (default 4, up to 8), each a base-line and a collector-line
+spiral (L with the series R of its Q, cp at each end) and a cell: the divider Cdiv with R1 across it, R3 to the shared
+bias return (300 Ω to the follower, 5 Ω with 40 pF to gnd), Cpad, then r_b into C_in and g_in, a lead-lag (tz, tp)
+and a lag (tau), and the output current
+
+    i = gm · Vx · tanh(v / Vx),   with g_o and C_o at the collector tap.
+
+The terminations (45 Ω with 5 Ω to term or back and 5 Ω with 40 pF to gnd) and the collector feed (40 nH with
+500 Ω across it, 3 Ω, 4 nH with 400 Ω across it) are as drawn. The model draws no supply current. Every parameter is
+per tap.
+
+Bench model (`rf/model.py`, one command bench with cell gain_row) makes the parameters at each corner from the very
+netlists that signoff simulates there. The transistor amplifier's operating point gives each tap's base and collector
+levels. A fixture of gain_row with its bias blocks holds every tap at those levels, and small-signal Y-matrices from b
+to c at 1 to 30 GHz, one tap driven at a time, give C_in and r_b (at 20 GHz, after the divider is taken off), g_in
+(1 GHz), gm, tz, tp and tau (a fit over 1 to 30 GHz), and g_o and C_o (20 GHz). A 20 GHz drive sweep at all four taps
+gives the 1 dB compression amplitude, and Vx is the amplitude at the cell's drive node over 0.7127 (the 1 dB point
+of tanh). The divider, the feeds, the terminations and the lines come from the leaves' devices, each kit resistor and
+capacitor simulated alone at the corner, and the extracted row's wiring capacitance at each b goes to the base
+tap. The bench writes the card (cdtwa_taps.spice) into its run folder and runs the model and the transistors with the
+board parts. At every corner r_b, and at ff_cold g_in too, comes out negative, because the emitter capacitor makes the
+HBT's input resistance negative with frequency; both are floored at 0 and the run says so (doc/failures.md 14.2).
+
+### 6.2 Model against transistors
+
+The table gives bench model's figures in `signoff run signoff/cdtwa.toml` (the same as `make plots`), at the five
+corners. The transistors are extracted.
+
+| figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| S21 at 20 GHz, model (dB) | | 10.12 | 9.29 | 9.75 | 10.56 | 10.79 |
+| S21 at 20 GHz, extracted transistors (dB) | | 10.07 | 9.23 | 9.65 | 10.54 | 10.74 |
+| model agreement, difference (dB) | ≤ 0.7 | 0.05 | 0.07 | 0.10 | 0.02 | 0.05 |
+| group delay, largest deviation 1-30 GHz, model (ps) | ≤ 6 (stretch) | 13.0 | 14.1 | 16.4 | 10.1 | 12.5 |
+| group delay, largest deviation 1-30 GHz, transistors (ps) | | 12.9 | 14.0 | 16.3 | 10.8 | 12.3 |
+| output P1dB at 20 GHz, model (dBm) | ≥ 0 (stretch) | 5.72 | 2.57 | 8.65 | 3.75 | 9.36 |
+| output P1dB at 20 GHz, transistors (dBm, section 5) | | 5.41 | | 5.11 | | |
+| tap gm at low frequency (mS) | | 50.5 | 45.8 | 51.2 | 52.3 | 55.4 |
+| tap Vx (mV) | | 198 | 154 | 280 | 152 | 274 |
+
+Figure 1 below (`make plots`, doc/model.png) shows |S21| and the group delay of the model beside the transistors'. From 300 MHz to 35 GHz
+the model follows the transistors' |S21| within 0.12 dB at tt and their group delay within 0.7 ps from 1 to 30 GHz.
+Below 100 MHz it differs by up to 0.4 dB, where the mirror's follower, which the model takes as an AC ground behind
+300 Ω, is no longer one.
+
+The model's P1dB is 0.31 dB above the transistors' at tt and 3.5 dB above at ss_hot. The model compresses only in
+the cells' transconductance (the tanh). The transistors at ss_hot, with 6.6 mA in each cell at 2.25 V, compress
+first at the collector, where the line's swing takes the cascode's headroom, which the model does not carry. The
+model's P1dB figures are therefore the model's, and the transistors' of section 5 are the ones to design with.
+
+![Model against transistors at the five corners](model.png)
+
+### 6.3 Group delay
+
+The specification's ±6 ps group-delay row, on the model, is missed: 10.1 to 16.4 ps. The model shows where the
+deviation comes from. Its delay dips to about 1 ps near 1.8 GHz, where the on-chip 40 nH feed resonates with the
+board choke's 0.2 pF in series with it to the supply (1.78 GHz). Runs of the model's sp deck at tt with one value
+changed gave 9.5 ps with the feed's terminal capacitance at 1 fF, 6.7 ps with 200 to 250 Ω across the 40 nH in place
+of 500 Ω, and 4.5 ps with an 80 nH feed. None of these was taken into the circuit in this revision, so the row stays
+unmet and is printed in signoff/pending with these figures.
+
+## 7. Typical performance
+
+The figures below show |S21|, |S11| and |S22| at the five corners from 1 MHz to 100 GHz, the noise figure from
+.noise and the transistors' group delay, extracted; the three come from `make plots` (doc/plots.py, from the runs of
+bench sp and noise). The power sweep at 20 GHz, transistors solid and model dashed, comes from `make
+plots-large-signal`, and the drawn core from `make layout-png`. Each plot names its run under it.
+
+![S-parameters at the five corners](sparams.png)
+
+![Noise figure at the five corners](noise.png)
 
 ![Group delay at the five corners](group_delay.png)
 
 ![Output power and gain against input power at 20 GHz](p1db.png)
 
-Figure 4 (group delay) comes from the same runs as Figure 1 (`make plots`), and Figure 5 from `make
-plots-large-signal`, which draws doc/p1db.png from the run above.
+![gain_row as drawn](gain_row_layout.png)
 
-## 5. Design
+## 8. Design
 
-### 5.1 Blocks
+### 8.1 Blocks
 
 The amplifier is built from the blocks below; leaves are xschem schematics and the levels above are SPICE.
 
@@ -176,8 +260,9 @@ The amplifier is built from the blocks below; leaves are xschem schematics and t
 | cascode_bias | hw/cascode_bias.sch | PMOS-pass regulator, target a replica Vbe plus half of V(c0) sensed through 60 kΩ and 5 pF |
 | spiral | hw/spiral.spice | lumped spiral: L, series R for Q at fq, cp to gnd at each end |
 | cdtwa | hw/cdtwa.spice | the top, with 5 fF from each tap to its spiral outside the drawn core |
+| cdtwa_model | model/cdtwa.va | the behavioural model of section 6 |
 
-### 5.2 Low-frequency end
+### 8.2 Low-frequency end
 
 With a plain capacitive divider the base node's only resistance is the HBT's r_in = β/gm, and the divider's
 high-pass corner sat at 0.3 to 0.5 GHz (design review R4.1). Each divider is now compensated: R1 across Cdiv and R3
@@ -188,10 +273,11 @@ so R1 carries no DC and the return of the dividers carries only their own curren
 collector's DC comes from the board through a choke, so no on-chip feed shunts the load below 300 MHz (R4.10): the
 collector line's transimpedance is flat from 50 MHz (bench collector).
 
-### 5.3 Changes from the InP HEMT design
+### 8.3 Changes from the InP HEMT design
 
 cdtwa follows the cascode capacitive-division amplifier of "112-GHz, 157-GHz, and 180-GHz InP HEMT Traveling-Wave
-Amplifiers" (Sec. II, eqs. (3)-(10); Sec. III, Fig. 6). The table below gives each change and its reason.
+Amplifiers" (Sec. II, eqs. (3)-(10); Sec. III, Fig. 6). The table below gives each change and its reason, and the
+subsections after it give the evidence.
 
 | HEMT design (Sec. II-III) | cdtwa | reason |
 |---|---|---|
@@ -202,29 +288,88 @@ Amplifiers" (Sec. II, eqs. (3)-(10); Sec. III, Fig. 6). The table below gives ea
 | C_dr = M·C_gs (eq. (5)) | Cdr 28.4 fF at each collector tap | the CB's output capacitance and the tap wiring take the rest of the 50 fF section |
 | drain bias through the termination or a bias tee | collector DC from the board's choke at vcol, back termination returned to a board capacitor | an on-chip feed shunted the load below 300 MHz, and an on-chip return capacitor opened the termination below 100 MHz |
 | fixed gate and cascode bias | PTAT reference, a replica mirror with a follower output, and a vcas regulator that follows V(c0) | gm_eff holds over -40 to 125 °C and the corners; vcas splits the collector voltage so the CE sits above the CB |
-| termination resistors | rppd (+170 ppm/K) | rsil's +3100 ppm/K tilts the response by about 3 dB over temperature (DR11; section 5.4) |
+| termination resistors | rppd (+170 ppm/K) | rsil's +3100 ppm/K tilts the response by about 3 dB over temperature (DR11; section 8.5) |
 
-### 5.4 Terminations
+### 8.4 Bias and r_e tracking
 
-rppd holds the terminations within ±10 % and +170 ppm/K. With rsil in their place the response tilts by several dB
-over the corners (`make rsil-study`; doc/review.md, section 2).
+The cells' small-signal transconductance is that of the CE's intrinsic r_e = V_T/I_C in series with R_E. The PTAT
+reference makes I_C rise with absolute temperature, so V_T/I_C, and with it gm·Z0, holds over temperature; R_E
+(8 Ω, +170 ppm/K in rppd) then divides what the HBT's corner and the current's spread leave by 1 + gm·R_E. Over the
+five corners the cell current spans 2.69 (ff_cold) to 6.55 mA (ss_hot), a factor of 2.4, while the tap's
+transconductance at low frequency spans 45.8 to 55.4 mS (bench model, section 6.2) and S21 at 1 GHz 10.02 to
+10.40 dB.
 
-## 6. Verification status
+### 8.5 Terminations: rppd against rsil
+
+rppd holds the terminations within ±10 % and +170 ppm/K. The table compares bench sp with the terminations (Rt and
+Rb, 45 Ω with 5 Ω to their returns) in rppd, as drawn, and in rsil (2 µm × 11.6 µm), on the schematic, from `make
+review-run` and `make rsil-study` (doc/review.md, section 2). With rsil's +3100 ppm/K the response tilts by several
+dB over the corners and misses the bandwidth row at ss_hot and the gain row at ff_cold.
+
+| corner | terminations | S21 1 GHz (dB) | 3 dB bandwidth (GHz) | flatness 50 MHz-35 GHz (dB) | S11 / S22 max (dB) |
+|---|---|---|---|---|---|
+| ss_hot | rppd | 10.23 | 84.9 | 1.06 | −11.5 / −21.9 |
+| ss_hot | rsil | 12.09 | 23.3 | 3.35 | −8.2 / −13.5 |
+| ff_cold | rppd | 10.42 | > 100 | 2.33 | −17.5 / −16.6 |
+| ff_cold | rsil | 8.34 | > 100 | 4.01 | −13.3 / −13.9 |
+
+### 8.6 Collector choke and DC blocks
+
+The HEMT design feeds the drains through the termination or a bias tee. Here an on-chip feed shunted the load below
+300 MHz, and an on-chip return capacitor opened the termination below 100 MHz (design review R4.10), so the collector
+DC comes from the board through a 1 µH broadband choke at vcol, and both terminations return to board capacitors
+(term, back). The input and output sit at the cells' base level and at the collector level, so both need DC blocks;
+section 3 gives their values and why the input block and the term capacitor are kept at 220 pF. The choke's own
+capacitance must stay at 0.2 pF or below (section 2).
+
+### 8.7 Lumped spirals and their Q
+
+The kit has no inductor model, so each line section is a lumped spiral (hw/spiral.spice): 125 pH with the series
+resistance of Q = 15 at 20 GHz and 3 fF at each end. The table compares the line spirals at Q = 15 (as drawn,
+`signoff run signoff/cdtwa.toml`) and at Q = 10 (`make q10-study`, which runs `signoff sim signoff/cdtwa.toml sp -D
+lines=build/q10 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`), extracted, worst over the five corners.
+
+| figure | limit | Q = 15 | Q = 10 |
+|---|---|---|---|
+| S21 at 1 GHz (dB) | 9 to 12 | 10.02 to 10.40 | 10.02 to 10.40 |
+| 3 dB bandwidth (GHz) | ≥ 35 | 81.7 (ss_hot) | 80.4 (ss_hot) |
+| least / largest S21, 50 MHz-35 GHz (dB) | 9 to 12 | 9.14 / 11.64 | 9.01 / 11.44 |
+| flatness, 50 MHz-35 GHz (dB) | ≤ 3 | 2.09 | 1.87 |
+| largest S11, 1-30 GHz (dB) | ≤ −7 | −10.4 | −10.7 |
+| group delay, largest deviation 1-30 GHz, transistors (ps) | | 16.3 | 15.9 |
+
+At Q = 10 every row still holds; the least |S21| at ss_cold keeps 0.01 dB of margin.
+
+## 9. Limitations
+
+- The passband under mismatch misses 9 to 12 dB in some samples (section 4); signoff/pending lists both rows with
+  their attempts (doc/failures.md 5.1, 7.3, 10.7, 13.2, 13.3).
+- Two of the ten ff_cold mismatch samples find no operating point on the extracted row (doc/failures.md 11.5).
+- No row bounds supply rejection. A 0.25 V supply step reaches the 50 Ω load as a 117 mV pulse (bench supply, tt,
+  design review R5.8), through the board choke and the collector line.
+- ngspice prints "The temperature limiting function received NaN" in most operating points. It comes from the kit's
+  npn13G2 self-heating limiter on an early Newton iterate (a lone npn13G2 with 100 kΩ to its base prints it too,
+  doc/failures.md 7.2); every operating point converges afterwards.
+- The model's group delay misses its ±6 ps stretch row (section 6.3).
+
+## 10. Verification status
 
 The table lists what was run and what was not.
 
 | item | state |
 |---|---|
-| every locked row of the specification but the model's, five corners, gain_row extracted | run by `signoff run signoff/cdtwa.toml`; all met |
+| every locked row of the specification, five corners, gain_row extracted | run by `signoff run signoff/cdtwa.toml`; met, but for the passband under mismatch and the group-delay stretch row |
 | gain_row DRC, LVS, S21 at 1 GHz on the extracted core at the five corners | run by `signoff run signoff/gain_row.toml`; passed |
 | passband, flatness and f_low from 50 MHz (own rows), five corners | run; met |
-| passband and start-up over 10 mismatch samples | run at the four outer corners (passband) and ff_cold (start-up); the passband leaves 9 to 12 dB in 6 samples (section 3) |
-| planted faults: iref mirror doubled; Cdiv drawn at 22 % of its area | caught by the power row and by LVS |
+| passband and start-up over 10 mismatch samples | run at the four outer corners (passband) and ff_cold (start-up); the passband leaves 9 to 12 dB in 6 samples (section 4) |
+| model agreement at 20 GHz, model group delay and P1dB | run by bench model at the five corners (section 6) |
+| planted faults: iref mirror doubled; Ce at a quarter of its size; Cdiv drawn at 22 % of its area | caught by the power row, the row s21_band_min (8.4 dB at ss_cold) and LVS |
+| transistor P1dB at 20 GHz and group delay | run at tt and ss_hot by `make large-signal`; not run at the other three corners |
 | the six crossings of the specification's ranges (`make crossings`, outside CI) | see doc/review.md, section 4 |
+| line spirals at Q = 10 | run at the five corners by `make q10-study` (section 8.7) |
 | supply-to-output transfer (bench supply) and a DC-coupled load (bench dcload) | recorded runs; no row bounds them |
-| Verilog-A model, model agreement, group delay and P1dB on the model | not built |
 
-## 7. References
+## 11. References
 
 - B. Agarwal et al., "112-GHz, 157-GHz, and 180-GHz InP HEMT Traveling-Wave Amplifiers", IEEE Trans. MTT, vol. 46,
   no. 12, Dec. 1998, Sec. II (eqs. (1)-(12)) and Sec. III.
