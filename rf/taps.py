@@ -44,7 +44,7 @@ def lead_lag(freq, tz, tp, tau):
 
 
 def base_to_drive(freq, z_x, r1, cdiv, rb, cin, tz=0.0, tp=0.0, tau=0.0):
-    """v(d)/v(b): the divider, r_b into C_in, then the lead-lag and the lag."""
+    """v(d)/v(b): the divider, r_b into C_in, then the zero and pole and the lag."""
     omega = 2 * np.pi * freq
     divided = z_x / (divider_impedance(freq, r1, cdiv) + z_x)
     return divided / (1 + 1j * omega * cin * rb) * lead_lag(freq, tz, tp, tau)

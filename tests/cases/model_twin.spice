@@ -3,7 +3,7 @@
 * ==============================================================================
 
 * The model's equations written again with ideal L, R and C: the cell's lag is
-* a unit buffer into an RC node after the lead-lag (an RC node of tp, m, and
+* a unit buffer into an RC node after the zero-pole pair (an RC node of tp, m, and
 * v(m) + tz/tp (v(xi) - v(m))), its tanh output a B source. Every value is off
 * its default, and tap 1 differs from tap 2 in every parameter. The test reads
 * the .param lines below into the model's card (with n=2); gsign=-1 flips the
