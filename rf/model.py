@@ -164,7 +164,10 @@ def line_parameters(lines, keep):
 
 
 def tap_parameters(lines, keep):
-    """Each cell's divider and the wiring at its tap, from the row and the top cell."""
+    """Each cell's divider and the wiring at its tap, from the row and the top cell.
+
+    The row must be flat, as extracted: the schematic row holds only gain_cell instances.
+    """
     row = devices(lines, "gain_row")
     top = devices(lines, "cdtwa")
     wiring = {}
