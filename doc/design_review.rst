@@ -69,7 +69,7 @@ the fix or the reason for none, and the test or run that covers it; doc/review.m
        lock.
      - medium
      - Start-up judged on nets and the supply current; the model characterises taps of gain_row; p1db_out_dbm.
-     - row startup; the model bench (not built yet)
+     - row startup; bench model, which characterises each tap of the extracted row
    * - DR11
      - rsil terminations (+3100 ppm/K, ±14 %) tilt the response by about ±3.4 dB; bw_3db fails at ss_hot.
      - high

@@ -61,10 +61,9 @@ model's by 10.1 to 16.4 ps; the model places the cause in the collector feed's r
 1.8 GHz (doc/datasheet.md, section 6.3). The transistors' output P1dB at 20 GHz is 5.41 dBm at tt and 5.11 dBm at
 ss_hot (`make large-signal`), against the model's 5.72 and 8.65 dBm: the model compresses in the cells only. On the
 extracted row the operating point of two of the ten ff_cold mismatch samples of bench sp does not converge
-(doc/failures.md 11.5), so the mismatch rows there rest on eight samples. What is not met
-or not built yet is listed in signoff/pending, which CI prints. The
-datasheet is doc/datasheet.md, the review table doc/review.md, the design review doc/design_review.rst, and design
-failures with their fixes are in doc/failures.md.
+(doc/failures.md 11.5), so the mismatch rows there rest on eight samples. What is not met is listed in
+signoff/pending, which CI prints. The datasheet is doc/datasheet.md, the review table doc/review.md, the design
+review doc/design_review.rst, and design failures with their fixes are in doc/failures.md.
 
 ## Set-up and tests
 

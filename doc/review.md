@@ -23,7 +23,7 @@ The table names, for each finding, the row or run that shows it and what it show
 | DR7 | μ at 0.1 GHz falls below 1.05 | row mu; sp prints mu_0g1 | μ(0.1 GHz) ≥ 13 at every corner (schematic) |
 | DR8 | μ at 100 GHz falls below 1.05 | row mu; sp prints mu_100g | μ ≥ 1.74 from 0.1 to 100 GHz at every corner (extracted) |
 | DR9 | the decoupling resonates with the supply lead | rows s11, s22, s21_1g with the 1 nH + 0.2 Ω lead in every bench | S11 ≤ −10.4 dB and S22 ≤ −19.1 dB from 1 to 30 GHz |
-| DR10 | three measurements can't be made on the flat extracted row | bench startup judges vb, vcas, the bases x1 to x4, the emitters e1 to e4 (each cell's current through R_E), c0 and the supply current; the probe pins keep their names on the extracted row | start-up 12.1 to 12.7 µs on the extracted row; the model bench is not built yet |
+| DR10 | three measurements can't be made on the flat extracted row | bench startup judges vb, vcas, the bases x1 to x4, the emitters e1 to e4 (each cell's current through R_E), c0 and the supply current; the probe pins keep their names on the extracted row | start-up 12.1 to 12.7 µs on the extracted row; bench model characterises each tap of the extracted row (model agreement 0.02 to 0.10 dB) |
 | DR11 | rsil terminations tilt the response by ±3.4 dB | `make rsil-study` beside `make review-run` | see section 2 |
 | R2.1 | the HBT's input resistance puts the divider's corner near 1 GHz | rows s21_flat, s21_band_min, s21_band_max, f_low_mhz (own, from 50 MHz) | superseded by R4.1: f_low 2.1 to 3.2 MHz; flatness ≤ 2.09 dB |
 | R2.2 | the output block's plate capacitance exceeds its half-section | row s22 | no on-chip block; every bench has the board's 10 nF block |
