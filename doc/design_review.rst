@@ -215,5 +215,5 @@ the fix or the reason for none, and the test or run that covers it; doc/review.m
    * - R5.8
      - A 0.25 V supply step reaches the 50 Ω load as a 117 mV pulse.
      - medium
-     - Open with the supply-rejection row: the datasheet states the transfer; a filtered collector supply is left to the application.
-     - bench supply; signoff/pending supply-rejection
+     - Not mended. No row of the specification bounds supply rejection, so signoff/pending does not list it: the datasheet states the transfer as a limitation (section 9), a filtered collector supply is left to the application, and a figure for it is later work.
+     - bench supply; datasheet section 9

@@ -114,7 +114,7 @@ four-unit reference puts a 48 pF capacitor into the drawn row.
 the last signal to settle, as the mirror's slow level filter (1.2 MΩ with 9 pF / 8 pF) drifts the reference's
 self-heating at ff_cold's low cell current.
 
-**5.3 Supply rejection without the on-chip block (open).** The supply reaches the load through the choke and Rdc at
+**5.3 Supply rejection without the on-chip block (not mended; no row bounds it, datasheet section 9).** The supply reaches the load through the choke and Rdc at
 −2.9 dB near 10 MHz at tt, where the plan's 30 pF block gave −19.3 dB.
 
 **5.4 Operating point at ff_cold (open).** With all mismatch, sample 1 of sp at ff_cold fails in gmin stepping,

@@ -29,7 +29,7 @@ The table names, for each finding, the row or run that shows it and what it show
 | R2.2 | the output block's plate capacitance exceeds its half-section | row s22 | no on-chip block; every bench has the board's 10 nF block |
 | R3.1 | mismatch spreads the passband at the hot corners | rows s21_band_min_mismatch, s21_band_max_mismatch, now at the four outer corners | least 8.79 dB at ss_cold (4 of 10 samples below 9 dB); largest 12.65 dB at ff_hot and 12.60 dB at ff_cold (1 sample each); signoff/pending |
 | R3.2 | start-up under mismatch at ff_cold | row startup_mismatch | met: 12.36 to 12.67 µs |
-| R3.3 | the supply reaches the load without an on-chip block | bench supply | −7.2 dB at 1 MHz, −12.6 dB at 10 MHz, −31.9 dB at 100 MHz, −28.9 dB at 1 GHz at tt; open (signoff/pending) |
+| R3.3 | the supply reaches the load without an on-chip block | bench supply | −7.2 dB at 1 MHz, −12.6 dB at 10 MHz, −31.9 dB at 100 MHz, −28.9 dB at 1 GHz at tt; no row bounds it: a datasheet limitation (section 9), as R5.8 |
 | R3.4 | the operating point fails at ff_cold under some mismatch samples | sp at ff_cold, 10 samples | the schematic converges in every sample since the mirror's follower (doc/failures.md 9); on the extracted row samples 3 and 6 do not (11.5, signoff/pending) |
 | R3.5 | a DC-coupled load moves the collector level | bench dcload | V(c0) 1.27 V at ss_hot and 114 mW at tt with out on a 50 Ω load at 0 V; the datasheet requires the block |
 | R3.6 | the crossing of a slow HBT and fast passives at 125 °C | `make crossings` | met: S21 at 1 GHz 9.98 dB, least S21 to 35 GHz above 9.22 dB at every crossing |
@@ -50,7 +50,7 @@ The table names, for each finding, the row or run that shows it and what it show
 | R5.5 | the datasheet was the first cut's | datasheet, sections 1 and 2 | rewritten with every pin, its DC level and board part |
 | R5.6 | the board choke's capacitance sets the band near 1 GHz | sp with the choke at 0.2 pF in every bench | passband met with 0.2 pF; the datasheet requires a broadband choke of at most 0.2 pF; larger values not rerun |
 | R5.7 | without the term capacitor the line is unterminated below 100 MHz | datasheet, section 1 | stated as required |
-| R5.8 | a supply step reaches the load | bench supply | open (signoff/pending, supply-rejection) |
+| R5.8 | a supply step reaches the load | bench supply | a 0.25 V supply step reaches the load as a 117 mV pulse (tt); no row of the specification bounds supply rejection, so it is not in signoff/pending (which holds rows and parts of the specification): the datasheet states it as a limitation (section 9), and a figure for it is later work |
 
 ## 2. Terminations in rsil and rppd (DR11)
 
