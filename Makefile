@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 
 .PHONY: all setup netlists model layout layout-png layout-caps sim test pytest signoff review-run rsil-study q10-study \
-        crossings plots clean mismatch-groups large-signal plots-large-signal
+        crossings plots clean mismatch-groups large-signal plots-large-signal rc-study
 
 all: netlists
 
@@ -66,9 +66,11 @@ build/gain_row.gds: layout/gain_row.tcl layout/extblock.py $(NPN_NX:%=build/layo
 	@grep -q '^gain_row: ' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
 	$(PYTHON_KL) layout/extblock.py build/layout/gain_row_magic.gds $@
 
-# The picture in doc/ is committed; the GDS is not.
+# The picture in doc/ is committed; the GDS is not. It carries a 50 um scale bar and
+# a caption naming this target.
+LAYOUT_PNG ?= doc/gain_row_layout.png
 layout-png: build/gain_row.gds
-	$(PYTHON_KL) layout/png.py build/gain_row.gds doc/gain_row_layout.png 1600
+	$(PYTHON_KL) layout/png.py build/gain_row.gds $(LAYOUT_PNG) 1600
 
 # Wiring capacitance of the RF nets in signoff's extracted row
 CAP_NETS := x1 x2 x3 x4 mid1 mid2 mid3 mid4 e1 e2 e3 e4 b1 b2 b3 b4 c1 c2 c3 c4 bias vb
@@ -88,8 +90,10 @@ sim: netlists layout model
 # ------------------------------------------------------------------------------
 test: pytest signoff
 
-pytest:
-	$(PYTHON) -m pytest -q tests
+# tests/test_layout.py measures the drawn row's paths in build/gain_row.gds through
+# layout/paths.py under KLayout's Python ($PYTHON_EXE)
+pytest: build/gain_row.gds
+	PYTHON_EXE=$(PYTHON_KL) $(PYTHON) -m pytest -q tests
 
 signoff: netlists layout model
 	signoff run $(CONFIG)
@@ -109,6 +113,11 @@ define line_variant
 	  sed 's/$(2)/$(3)/' build/$$leaf.spice > build/$(1)/$$leaf.spice; \
 	done
 endef
+
+# The drawn row extracted with its wiring's resistance against capacitance only (sp, power and
+# the cells' currents at the five corners); the table goes to build/rc-study.md
+rc-study: netlists layout model
+	$(PYTHON) studies/rc_study.py --corner $(CORNERS) -j 3 --out build/rc-study.md
 
 # The 45 ohm terminations in rsil (2 um x 11.6 um) in place of rppd, for DR11
 RPPD_TERM := rppd w=10e-6 l=1.46e-6

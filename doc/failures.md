@@ -459,3 +459,48 @@ the transistor's admittance falls from 0.058 mS at 1 GHz to −0.15 mS at 19 GHz
 (−1.7 µS) already at 1 GHz, and the characterisation stopped there on "gin not positive". Both r_b and g_in are now
 floored at 0 and the run prints a note for each tap that needed it. They are small beside the feed R3 (2 mS), and
 the model's agreement at 20 GHz is 0.02 to 0.10 dB at the five corners with the floors in place.
+
+## 15. The row redrawn for current and resistance
+
+**15.1 Via arrays beside the kit's own cuts.** The first R_E head plates drew their Via1 array over the head's
+Metal1, where Magic's rppd already places its own row of Via1: 1216 V1.b errors (`signoff run signoff/gain_row.toml
+--only drc`). The plate's Via1 array now starts V1.b (0.22 um) beyond the generator's row (0.395 to 0.585 um past
+the body's end); its Via2 array covers the whole plate.
+
+**15.2 A larger head contact changed the resistor.** Magic's rppd generator takes `end_contact_size`; at 0.7 um it
+drew R_E's body 0.22 um long in place of 0.5 um (PolyRes 128/0 in build/gain_row.gds), and signoff's LVS does not
+compare resistor bodies, so the extraction would have simulated a shorter R_E. Not taken: R_E keeps the
+generator's head and its 73 contacts a head.
+
+**15.3 The wiring's resistance still costs 0.3 to 0.5 dB and 6 to 12 % of the cells' current (three attempts,
+target missed).** `signoff sim studies/gain_row_rc.toml sp cells --corner tt -D parasitics=rc` against
+`-D parasitics=c` (target: S21 within 0.3 dB, each cell's current within 2 %):
+- attempt 1, the first cut (every path in via arrays, the TopMetal2 mesh, ground posts beside every cell): S21 at
+  1 GHz 9.01 against 10.25 dB, least passband 8.52 against 9.63 dB, cells 3.33 to 3.35 against 3.80 mA (−12 %);
+- attempt 2, R_E's heads carried out on 6 um Metal1 and Metal2 plates with Via1 and Via2 arrays, the emitter plate
+  doubled on Metal4 and Metal5, the ground stack under R_E taken to the bottom edge, Ce's ground plate up beside
+  the MIM into the mesh: 9.81 against 10.25 dB, cells 3.53 to 3.63 mA (−4.7 to −7.2 %);
+- attempt 3, the row as it stands after 15.4 (smaller x and c stacks, mesh windows): at tt 9.84 against 10.26 dB,
+  least 9.31 against 9.75, largest 10.43 against 10.82, cells −6.8 to −9.8 %; at ss_hot 9.83 / 10.20 dB, −9.1 to
+  −11.9 %; at ss_cold 9.93 / 10.34 dB, −6.0 to −8.7 % (ff_cold and ff_hot alike).
+Cause, read from the extraction (build/signoff/gain_row_rc.sim.sp+cells/cells/gain_row/rc/flat.res.ext): Magic
+ties each resistor's terminal to one end of its head and lumps the head's contacts at its middle, 0.71 ohm apart on
+R_E's ground head in cells 1, 3 and 4 (0.36 ohm in cell 2); each head's 73 contacts add 0.2 ohm. R_E's foot is then
+0.85 ohm from the ground port and its e end 0.32 ohm from the CE's emitter, about 1.2 ohm beside R_E's 8 ohm.
+signoff joins the reference HBT's emitter to the ground port itself, which the extraction puts at one gnd pin (the
+last drawn, the right-hand one), so the mesh between a cell and that pin counts in full. A third gnd pin at the
+row's centre moved the port there and gained 0.08 dB and up to 1.5 % (not taken: the pins stand at both ends, as the
+plan asks). Left open for the lead, with these figures.
+
+**15.4 The arrays took the least passband gain at ss_cold below 9 dB.** The first cuts raised the RF nets' wiring
+capacitance (`make layout-caps`): c 6.0 to 13.3 fF, x 10.0 to 17.0, b 5.5 to 9.1, mid 5.0 to 24.5, e 20.9 to 63,
+and the whole amplifier's least |S21| at ss_cold fell from 9.14 to 8.62 dB (`signoff sim signoff/cdtwa.toml sp
+--corner ss_cold`). Scaling each net's extracted capacitance back to its old figure (an `extracted` netlist in
+build/) gave +0.15 dB for c, +0.19 for x, +0.07 for b, +0.02 for mid and −0.01 for e: most of it is the plates'
+edges (Magic's perimeter capacitance, 28 to 40 aF/um a side). Fix: each stack only as large as its figure or
+budget asks (c: 6 x 9 cuts, TopVia1 3 x 5; x: 4 x 9 cuts, 1.0 ohm with Cdiv), R1 fed on Metal1 at the base bar's
+end, R3 and Cpad moved beside Cdiv, R1's b stack 3 x 4 cuts (2.8 ohm beside R1's 149), windows in the TopMetal2
+mesh over the x stack and the c taps, the bias bus's Metal4 left off under the c taps, no ioff bus along the row
+(its pin at the mirror), the buses 2.5 um lower. Now c 7.7, x 12.9, b 6.5, mid 23.3, e 60.3 fF; least |S21| at
+ss_cold 9.01 dB, largest at ff_hot 11.59 dB. A 6.5 um mesh bridge over each c tap lowered the mesh's resistance
+but put ss_cold at 8.998 dB, so the c taps have none.
