@@ -34,34 +34,36 @@ nothing.
 
 | row | limit | worst | at | status |
 |---|---|---|---|---|
-| S21 at 1 GHz | 9 to 12 dB | 10.02 / 10.40 dB | ff_hot / ff_cold | met |
-| 3 dB bandwidth | ≥ 35 GHz | 81.7 GHz | ss_hot | met |
-| largest S11, 1-30 GHz | ≤ −7 dB | −10.4 dB | ss_hot | met |
-| largest S22, 1-30 GHz | ≤ −7 dB | −19.1 dB | ss_hot | met |
-| noise figure at 20 GHz (.noise) | ≤ 9 dB | 6.62 dB | ss_hot | met |
-| least μ, 0.1-100 GHz | ≥ 1.05 | 1.74 | ss_cold | met |
+| S21 at 1 GHz | 9 to 12 dB | 10.01 / 10.40 dB | ff_hot / ff_cold | met |
+| 3 dB bandwidth | ≥ 35 GHz | 79.9 GHz | ss_hot | met |
+| largest S11, 1-30 GHz | ≤ −7 dB | −10.1 dB | ss_hot | met |
+| largest S22, 1-30 GHz | ≤ −7 dB | −18.5 dB | ss_hot | met |
+| noise figure at 20 GHz (.noise) | ≤ 9 dB | 6.69 dB | ss_hot | met |
+| least μ, 0.1-100 GHz | ≥ 1.05 | 1.69 | ss_cold | met |
 | largest npn13G2 Vce, 0 dBm out, 2.75 V | ≤ 1.5 V | 1.40 V | ff, -40 °C | met |
 | supply power | ≤ 80 mW | 41.8 mW | tt | met |
-| transient gain, -20 dBm at 10 GHz after power-up | ≥ 9 dB | 9.41 dB | ss_cold | met |
+| transient gain, -20 dBm at 10 GHz after power-up | ≥ 9 dB | 9.34 dB | ss_cold | met |
 | start-up settling from a 10 µs ramp | ≤ 15 µs | 12.65 µs | ss_hot | met |
-| bias loop phase margin | ≥ 45° | 75.3° | ff_cold | met |
-| S21 at 1 GHz, 10 mismatch samples | 9 to 12 dB | 10.01 / 11.17 dB | tt | met |
+| bias loop phase margin | ≥ 45° | 75.2° | ff_cold | met |
+| S21 at 1 GHz, 10 mismatch samples | 9 to 12 dB | 9.79 / 10.87 dB | tt | met |
 | f_low, 3 dB below the 10 GHz gain (own row) | ≤ 50 MHz | 3.2 MHz | ss_hot | met |
-| least / largest S21, 50 MHz-35 GHz (own rows) | 9 to 12 dB | 9.14 / 11.64 dB | ss_cold / ff_hot | met |
-| flatness, 50 MHz-35 GHz (own row) | ≤ 3 dB | 2.09 dB | ff_hot | met |
-| least S21, 50 MHz-35 GHz, 10 mismatch samples at the four outer corners (own row) | ≥ 9 dB | 8.79 dB | ss_cold, 4 samples | missed |
-| largest S21, 50 MHz-35 GHz, 10 mismatch samples at the four outer corners (own row) | ≤ 12 dB | 12.65 dB | ff_hot and ff_cold, 1 sample each | missed |
-| start-up settling, 10 mismatch samples (own row) | ≤ 15 µs | 12.67 µs | ff_cold | met |
-| model against transistors, S21 at 20 GHz | ≤ 0.7 dB | 0.10 dB | ss_hot | met |
-| group delay, 1-30 GHz, model (stretch) | within ±6 ps | 16.4 ps | ss_hot | missed |
-| output P1dB at 20 GHz, model (stretch) | ≥ 0 dBm | 2.57 dBm | ss_cold | met |
+| least / largest S21, 50 MHz-35 GHz (own rows) | 9 to 12 dB | 9.01 / 11.59 dB | ss_cold / ff_hot | met |
+| flatness, 50 MHz-35 GHz (own row) | ≤ 3 dB | 2.05 dB | ff_hot | met |
+| least S21, 50 MHz-35 GHz, 10 mismatch samples at the four outer corners (own row) | ≥ 9 dB | 8.46 dB | ss_cold, 4 samples | missed |
+| largest S21, 50 MHz-35 GHz, 10 mismatch samples at the four outer corners (own row) | ≤ 12 dB | 12.29 dB | ff_hot (2 samples) and ff_cold (1) | missed |
+| start-up settling, 10 mismatch samples (own row) | ≤ 15 µs | 12.72 µs; sample 8 did not complete | ff_cold | missed |
+| model against transistors, S21 at 20 GHz | ≤ 0.7 dB | 0.045 dB at tt; not measured at the other four | tt | missed |
+| group delay, 1-30 GHz, model (stretch) | within ±6 ps | 12.8 ps at tt; not measured at the other four | tt | missed |
+| output P1dB at 20 GHz, model (stretch) | ≥ 0 dBm | 5.49 dBm at tt; not measured at the other four | tt | open |
 
-The transistors' group delay varies by 10.8 (ff_cold) to 16.3 ps (ss_hot) about its mean from 1 to 30 GHz, the
-model's by 10.1 to 16.4 ps; the model places the cause in the collector feed's resonance with the board choke near
+The table is that of the redrawn gain_row (via arrays, ground mesh, dummy cells; doc/datasheet.md, section 8.8), extracted with
+its wiring capacitance; with its resistance too (`make rc-study`) the cells run 5.7 to 11.9 % less current and S21
+falls 0.33 to 0.51 dB (signoff/pending, rc-study). On the redrawn row bench model's tap characterisation fails at
+four corners (signoff/pending, cdtwa:spec:model_agreement). The transistors' group delay varies by 11.0 (ff_cold) to 16.1 ps (ss_hot) about its mean from 1 to 30 GHz; the model places the cause in the collector feed's resonance with the board choke near
 1.8 GHz (doc/datasheet.md, section 6.3). The transistors' output P1dB at 20 GHz is 5.41 dBm at tt and 5.11 dBm at
-ss_hot (`make large-signal`), against the model's 5.72 and 8.65 dBm: the model compresses in the cells only. On the
-extracted row the operating point of two of the ten ff_cold mismatch samples of bench sp does not converge
-(doc/failures.md 11.5), so the mismatch rows there rest on eight samples. What is not met is listed in
+ss_hot (`make large-signal`, on the row before the redraw), against the model's 5.72 and 8.65 dBm: the model
+compresses in the cells only. On the redrawn, extracted row the operating point of ff_cold mismatch sample 4 of bench
+sp does not converge (doc/failures.md 11.5), so the mismatch rows there rest on nine samples. What is not met is listed in
 signoff/pending, which CI prints. The datasheet is doc/datasheet.md, the review table doc/review.md, the design
 review doc/design_review.rst, and design failures with their fixes are in doc/failures.md.
 

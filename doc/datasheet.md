@@ -11,7 +11,7 @@ cells' bias return. The gain cells and the mirror (gain_row) are drawn in Magic;
 spirals are schematics.
 
 Every figure below names its run and says where it comes from: "extracted" means gain_row drawn and extracted with
-its wiring capacitance and the other blocks as schematics, "schematic" means every block as a schematic, and "model"
+its wiring capacitance (extracted (capacitance); section 8.8 gives the figures with its resistance too) and the other blocks as schematics, "schematic" means every block as a schematic, and "model"
 means the behavioural model of section 6. Every bench carries the board parts of section 3.
 
 ## 1. Block diagram
@@ -241,8 +241,6 @@ plots-large-signal`, and the drawn core from `make layout-png`. Each plot names 
 
 ![Output power and gain against input power at 20 GHz](p1db.png)
 
-![gain_row as drawn](gain_row_layout.png)
-
 ## 8. Design
 
 ### 8.1 Blocks
@@ -339,6 +337,47 @@ lines=build/q10 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`), extract
 | group delay, largest deviation 1-30 GHz, transistors (ps) | | 16.3 | 15.9 |
 
 At Q = 10 every row still holds; the least |S21| at ss_cold keeps 0.01 dB of margin.
+
+### 8.8 Layout of gain_row
+
+gain_row (layout/gain_row.tcl, `make layout`) measures 1058 µm × 247 µm, 0.261 mm² (`signoff run
+signoff/gain_row.toml`, figure gain_row.area_um2). From left to right: the 40 pF return capacitor (xcz, six MIM
+strips) and xrz2 beside the left gnd pin; a dummy cell; the four cells at the lines' 100 µm tap pitch; a dummy cell;
+the right gnd pin; the bias mirror. Each dummy cell repeats a cell's CE (Nx = 8), CB (Nx = 4) and passives with every
+terminal on gnd, so that every cell has the same neighbours; the reference HBT (Nx = 1) stands at the row's centre,
+between cells 2 and 3, with a dummy Nx = 1 unit in every other gap at the same place. Substrate-tap posts stand
+45 µm either side of each tap and carry the MIMs' ground plates up to the ground mesh; R1 and R3 have dummy resistors
+on both sides. Port labels stand only on the pins' metal; gnd has a TopMetal2 pin at each end of the row.
+
+Wiring is sized for the DC current at ss_hot (each CE 6.55 mA, the row 27.8 mA) with the limits of the SG13G2
+Process Specification, section 2.15 (11 years at 105 °C) divided by 3, because the largest current flows at 125 °C
+plus self-heating, where the same density lasts about 8 times less (Black, Ea ≈ 0.9 eV): Via1 to Via4 0.133 mA a cut,
+TopVia1 0.47 mA, TopVia2 3.3 mA, Metal1 0.33 mA/µm, Metal2 to Metal5 0.67 mA/µm, TopMetal1 5 mA/µm, TopMetal2
+5.3 mA/µm. The script states each path's current and figure in its `sized` table and stops if it draws an array
+smaller; tests/test_layout.py reads the GDS and checks every path of every cell (CB collector 54 cuts a level for
+50 needed, CE collector 124 Via1 cuts and 9.95 µm of Metal2, emitter 104 Via2 cuts and 9.96 µm of Metal3, ground
+at least 104 cuts a level, the TopMetal2 mesh at least 6 µm for 28 mA). Every via is drawn as an array; the kit's
+own cuts inside the devices are not counted.
+
+The sign-off figures of this datasheet are "extracted (capacitance)": Magic extracts the wiring's capacitance and
+not its resistance. `make rc-study` runs the sp, power and cell-current benches with the resistance extracted too
+(studies/gain_row_rc.toml), against the same with capacitance only:
+
+| corner | S21 at 1 GHz, c / rc (dB) | least S21, c / rc (dB) | largest S21, c / rc (dB) | cells' current, rc against c |
+|---|---|---|---|---|
+| tt | 10.26 / 9.84 | 9.75 / 9.31 | 10.82 / 10.43 | −6.8 to −9.8 % |
+| ss_cold | 10.34 / 9.93 | 9.01 / 8.69 | 10.63 / 10.13 | −6.0 to −8.7 % |
+| ss_hot | 10.20 / 9.83 | 9.46 / 9.08 | 10.67 / 10.26 | −9.1 to −11.9 % |
+| ff_cold | 10.40 / 9.92 | 9.75 / 9.28 | 11.41 / 11.06 | −5.7 to −8.9 % |
+| ff_hot | 10.02 / 9.61 | 9.54 / 9.11 | 11.59 / 11.14 | −7.5 to −10.7 % |
+
+The targets (0.3 dB, 2 %) are missed, and the row `rc-study` stands in signoff/pending: the cells' current runs
+5.7 to 11.9 % low and the least |S21| at ss_cold falls below 9 dB with the wiring's resistance counted. The
+extraction finds about 1 Ω beside each R_E (8 Ω) and 78 Ω in series with xrs (300 Ω) on the bias feed
+(doc/failures.md 15.3, 15.5). Until that is mended, the passband's low margin at ss_cold holds only on the
+capacitance-extracted row.
+
+![gain_row as drawn](gain_row_layout.png)
 
 ## 9. Limitations
 

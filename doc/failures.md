@@ -489,8 +489,7 @@ R_E's ground head in cells 1, 3 and 4 (0.36 ohm in cell 2); each head's 73 conta
 0.85 ohm from the ground port and its e end 0.32 ohm from the CE's emitter, about 1.2 ohm beside R_E's 8 ohm.
 signoff joins the reference HBT's emitter to the ground port itself, which the extraction puts at one gnd pin (the
 last drawn, the right-hand one), so the mesh between a cell and that pin counts in full. A third gnd pin at the
-row's centre moved the port there and gained 0.08 dB and up to 1.5 % (not taken: the pins stand at both ends, as the
-plan asks). Left open for the lead, with these figures.
+row's centre moved the port there and gained 0.08 dB and up to 1.5 %; it is taken in 15.5.
 
 **15.4 The arrays took the least passband gain at ss_cold below 9 dB.** The first cuts raised the RF nets' wiring
 capacitance (`make layout-caps`): c 6.0 to 13.3 fF, x 10.0 to 17.0, b 5.5 to 9.1, mid 5.0 to 24.5, e 20.9 to 63,
@@ -504,3 +503,28 @@ mesh over the x stack and the c taps, the bias bus's Metal4 left off under the c
 (its pin at the mirror), the buses 2.5 um lower. Now c 7.7, x 12.9, b 6.5, mid 23.3, e 60.3 fF; least |S21| at
 ss_cold 9.01 dB, largest at ff_hot 11.59 dB. A 6.5 um mesh bridge over each c tap lowered the mesh's resistance
 but put ss_cold at 8.998 dB, so the c taps have none.
+
+**15.5 Three more attempts at the resistance targets, not taken: they broke operating points elsewhere.** Read from
+the operating point of bench cells with `parasitics = "rc"` at tt, the cells' current falls for two reasons: the
+bias node sits 1.6 mV low, and each cell's emitter path carries about 1 ohm more than R_E.
+- The bias feed. xrs (300 ohm, vb to the cells' bias) stood last in the mirror's row, 300 um from the reference's
+  feed rfeed, with its vb and bias heads on 0.5 um Metal2 rises, single cuts and 0.8 um Metal3 tracks. The
+  extraction puts 78 ohm between xrs's bias head and the bias bus and 58 ohm of vb between the two feeds, in series
+  with the 300 ohm that the mirror counts, at the cells' 21 uA of base current. With xrs first in the mirror's
+  row, its vb head strapped on Metal1 to rfeed's and its bias head up Via2 and Via3 arrays to a 2 um Metal4 riser
+  into the bias bus, the bias node came within 0.1 mV of the capacitance-only figure.
+- A third gnd pin at the row's centre, over the reference HBT: the extraction makes the last-drawn gnd pin the
+  ground port, and signoff ties the reference's emitter to that port, so the mesh between a cell and the port
+  counts in full.
+- R_E drawn as four parallel fingers of 6.22 um (0.8 um apart for EXTB.b), which LVS merges into the schematic's
+  one: each finger's heads reach their own arrays (eight fingers gave the same as four).
+At tt the three together gave S21 at 1 GHz −0.08 dB, the passband's least −0.11 and largest −0.18 dB, and the
+cells −2.2 to −4.2 % (`python3 studies/rc_study.py --corner tt`); the centre pin and the fingers alone −0.15 to
+−0.26 dB and −4.4 to −6.3 %. But on the whole amplifier (`signoff run signoff/cdtwa.toml`, capacitance only) the
+three together left bench noise at ff_cold, bench swing at −40 °C and 2.75 V, ss_cold mismatch sample 5 and
+ff_hot sample 2 of bench sp without an operating point (transient fallback, 'timestep too small'), the rc
+extraction at ff_cold too; the centre pin and fingers alone left ss_cold sample 5. Ngspice's options
+`itl1=400 gminsteps=40 srcsteps=40` in bench sp made every ss_cold sample fail. Not taken; the row keeps the
+layout of 15.3, and `rc-study` stands in signoff/pending with these figures. The remaining emitter-side ohm sits
+mostly where the extraction ties each resistor head's terminal (0.33 ohm to the mesh in cell 2, 2.9 to 5.8 ohm
+branches in cell 3, cells drawn alike).

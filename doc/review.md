@@ -2,7 +2,7 @@
 
 Each finding of the plan's design review (DR1 to DR11), of its second reading (R2.1, R2.2), of the review of its
 later departures (R3.1 to R3.6), of the review of the first cut (R4.1 to R4.10) and of the review of revision 2 as
-built (R5.1 to R5.8) has a test or a recorded run. The results below come from `signoff run signoff/cdtwa.toml`
+built (R5.1 to R5.8), and the layout rows of the review of revision 2 (R6.1 to R6.4) have a test or a recorded run. The results below come from `signoff run signoff/cdtwa.toml`
 (every row, five corners, gain_row drawn and extracted), `signoff run signoff/gain_row.toml` (DRC, LVS, the drawn
 core's row), `make review-run` (benches dcop and sp at the five corners, schematic, since dcop reads device
 currents that the flat extracted row no longer names), `make rsil-study`, `make crossings` (six crossings,
@@ -27,7 +27,7 @@ The table names, for each finding, the row or run that shows it and what it show
 | DR11 | rsil terminations tilt the response by ±3.4 dB | `make rsil-study` beside `make review-run` | see section 2 |
 | R2.1 | the HBT's input resistance puts the divider's corner near 1 GHz | rows s21_flat, s21_band_min, s21_band_max, f_low_mhz (own, from 50 MHz) | superseded by R4.1: f_low 2.1 to 3.2 MHz; flatness ≤ 2.09 dB |
 | R2.2 | the output block's plate capacitance exceeds its half-section | row s22 | no on-chip block; every bench has the board's 10 nF block |
-| R3.1 | mismatch spreads the passband at the hot corners | rows s21_band_min_mismatch, s21_band_max_mismatch, now at the four outer corners | least 8.79 dB at ss_cold (4 of 10 samples below 9 dB); largest 12.65 dB at ff_hot and 12.60 dB at ff_cold (1 sample each); signoff/pending |
+| R3.1 | mismatch spreads the passband at the hot corners | rows s21_band_min_mismatch, s21_band_max_mismatch, now at the four outer corners | on the redrawn row least 8.46 dB at ss_cold (4 of 10 samples below 9 dB); largest 12.29 dB at ff_hot (2 of 10) and 12.24 dB at ff_cold (1 of 9); signoff/pending |
 | R3.2 | start-up under mismatch at ff_cold | row startup_mismatch | met: 12.36 to 12.67 µs |
 | R3.3 | the supply reaches the load without an on-chip block | bench supply | −7.2 dB at 1 MHz, −12.6 dB at 10 MHz, −31.9 dB at 100 MHz, −28.9 dB at 1 GHz at tt; no row bounds it: a datasheet limitation (section 9), as R5.8 |
 | R3.4 | the operating point fails at ff_cold under some mismatch samples | sp at ff_cold, 10 samples | the schematic converges in every sample since the mirror's follower (doc/failures.md 9); on the extracted row samples 3 and 6 do not (11.5, signoff/pending) |
@@ -51,6 +51,10 @@ The table names, for each finding, the row or run that shows it and what it show
 | R5.6 | the board choke's capacitance sets the band near 1 GHz | sp with the choke at 0.2 pF in every bench | passband met with 0.2 pF; the datasheet requires a broadband choke of at most 0.2 pF; larger values not rerun |
 | R5.7 | without the term capacitor the line is unterminated below 100 MHz | datasheet, section 1 | stated as required |
 | R5.8 | a supply step reaches the load | bench supply | a 0.25 V supply step reaches the load as a 117 mV pulse (tt); no row of the specification bounds supply rejection, so it is not in signoff/pending (which holds rows and parts of the specification): the datasheet states it as a limitation (section 9), and a figure for it is later work |
+| R6.1 | the drawn row works only while its wiring has no resistance | `make rc-study` (studies/gain_row_rc.toml, sp, power and cells at the five corners, rc against c) | redrawn: via arrays on every path, a TopMetal2 mesh with gnd pins at both ends, posts beside every cell; S21 at 1 GHz now −0.37 to −0.48 dB from the capacitance-only figure (was −14.4 dB at tt), the cells' current −5.7 to −11.9 % (was −74 to −84 %); targets 0.3 dB and 2 % missed, `rc-study` in signoff/pending (doc/failures.md 15.3, 15.5) |
+| R6.2 | the wiring exceeds the kit's current densities | tests/test_layout.py (layout/paths.py reads build/gain_row.gds against the script's `sized` table) | every listed path in every cell meets its figure at ss_hot with the section 2.15 limits / 3: CB collector 54 cuts a level (50 needed), TopVia1 15, TopMetal1 1.7 µm; CE collector 124 Via1 cuts, Metal2 9.95 µm; emitter 104 Via2 cuts, Metal3 9.96 µm; ground ≥ 104 cuts, TopVia1 ≥ 112, TopVia2 ≥ 24; mesh TopMetal2 ≥ 6 µm; passes in `make test` |
+| R6.3 | the layout does not match the cells to each other or to the reference | `make layout-png`; `make rc-study` (per-cell currents) | full dummy cells (CE Nx = 8, CB Nx = 4) at both ends at the cell pitch, the reference at the row's centre with a dummy unit in every other gap, substrate-tap posts beside every cell, dummy resistors beside R1 and R3, the 40 pF beside the row; with rc the cells' currents differ by up to 3 % from each other (ss_hot) |
+| R6.4 | the layout fault shows connectivity, not sizes | [[fault]] re_drawn_narrow in signoff/gain_row.toml | R_E drawn 22.49 µm wide with its wiring kept: caught by `signoff extract`, which reports the size (the reason pinned in `says`); `signoff run signoff/gain_row.toml` ends SIGNOFF PASS with both layout faults caught |
 
 ## 2. Terminations in rsil and rppd (DR11)
 
