@@ -86,24 +86,27 @@ The five corners that every row is judged at are the following.
 
 ## 4. Electrical characteristics
 
-The table gives each figure at the five corners, extracted, from `signoff run signoff/cdtwa.toml` (the same runs as
-CI; the S-parameter rows are repeated by `make plots`, which gives the same values).
+The table gives each figure at the five corners, extracted (capacitance) on the redrawn gain_row (section 8.8), from
+`signoff run signoff/cdtwa.toml` (the same runs as CI). The mismatch table, sections 5 and 6 and the plots of section 7 (all but the layout) come from the
+row before the redraw, except where they say otherwise; on the redrawn row bench model's tap characterisation
+fails at four corners (signoff/pending, cdtwa:spec:model_agreement), and the mismatch figures are those of
+signoff/pending.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| S21 at 1 GHz (dB) | 9 to 12 | 10.26 | 10.35 | 10.20 | 10.40 | 10.02 |
-| least / largest S21, 50 MHz-35 GHz (dB) | 9 to 12 (own) | 9.76 / 10.86 | 9.14 / 10.64 | 9.55 / 10.63 | 9.80 / 11.50 | 9.55 / 11.64 |
-| flatness, 50 MHz-35 GHz (dB) | ≤ 3 (own) | 1.10 | 1.49 | 1.08 | 1.70 | 2.09 |
-| f_low, 3 dB below the 10 GHz gain (MHz) | ≤ 50 (own) | 2.4 | 2.6 | 3.2 | 2.2 | 2.1 |
-| 3 dB bandwidth (GHz) | ≥ 35 | 94.2 | 87.4 | 81.7 | > 100 | 99.6 |
-| largest S11, 1-30 GHz (dB) | ≤ −7 | −12.7 | −11.2 | −10.4 | −15.4 | −14.7 |
-| largest S22, 1-30 GHz (dB) | ≤ −7 | −24.3 | −20.3 | −19.1 | −19.4 | −19.5 |
-| least μ, 0.1-100 GHz | ≥ 1.05 | 1.81 | 1.74 | 1.77 | 2.06 | 2.03 |
-| NF at 20 GHz, from .noise (dB) | ≤ 9 | 5.43 | 4.92 | 6.62 | 4.64 | 6.22 |
-| group delay, mean / largest deviation 1-30 GHz, transistors (ps) | | 12.9 / 12.9 | 13.4 / 14.0 | 14.2 / 16.3 | 11.8 / 10.8 | 12.3 / 12.3 |
-| transient gain, -20 dBm at 10 GHz (dB) | ≥ 9 | 9.79 | 9.41 | 10.02 | 9.76 | 10.02 |
-| start-up settling (µs) | ≤ 15 | 12.43 | 12.60 | 12.65 | 12.61 | 12.12 |
-| least bias loop phase margin (°) | ≥ 45 | 77.3 | 79.0 | 78.1 | 75.3 | 75.3 |
+| S21 at 1 GHz (dB) | 9 to 12 | 10.26 | 10.34 | 10.20 | 10.40 | 10.01 |
+| least / largest S21, 50 MHz-35 GHz (dB) | 9 to 12 (own) | 9.75 / 10.82 | 9.01 / 10.63 | 9.46 / 10.67 | 9.75 / 11.41 | 9.54 / 11.59 |
+| flatness, 50 MHz-35 GHz (dB) | ≤ 3 (own) | 1.07 | 1.62 | 1.21 | 1.66 | 2.05 |
+| f_low, 3 dB below the 10 GHz gain (MHz) | ≤ 50 (own) | 2.4 | 2.5 | 3.2 | 2.2 | 2.1 |
+| 3 dB bandwidth (GHz) | ≥ 35 | 92.0 | 84.5 | 79.9 | > 100 | 97.6 |
+| largest S11, 1-30 GHz (dB) | ≤ −7 | −12.3 | −10.9 | −10.1 | −14.9 | −14.2 |
+| largest S22, 1-30 GHz (dB) | ≤ −7 | −24.7 | −19.7 | −18.5 | −20.0 | −20.1 |
+| least μ, 0.1-100 GHz | ≥ 1.05 | 1.73 | 1.69 | 1.71 | 1.90 | 1.86 |
+| NF at 20 GHz, from .noise (dB) | ≤ 9 | 5.48 | 4.99 | 6.69 | 4.67 | 6.26 |
+| largest group-delay deviation 1-30 GHz, transistors (ps) | | 12.7 | 13.8 | 16.1 | 11.0 | 12.2 |
+| transient gain, -20 dBm at 10 GHz (dB) | ≥ 9 | 9.73 | 9.34 | 9.96 | 9.70 | 9.96 |
+| start-up settling (µs) | ≤ 15 | 12.42 | 12.61 | 12.65 | 12.60 | 12.12 |
+| least bias loop phase margin (°) | ≥ 45 | 78.7 | 81.2 | 84.9 | 75.2 | 77.1 |
 | supply power (mW) | ≤ 80 at tt | 41.8 | | | | |
 
 The group delay here is the transistors' (bench sp); section 6 gives the model's, which the specification's
