@@ -59,8 +59,8 @@ nothing.
 The table is that of the redrawn gain_row (via arrays, ground mesh, dummy cells; doc/datasheet.md, section 8.8), extracted with
 its wiring capacitance; with its resistance too (`make rc-study`) the cells run 5.7 to 11.9 % less current and S21
 falls 0.33 to 0.51 dB (signoff/pending, rc-study). On the redrawn row bench model's tap characterisation fails at
-four corners (signoff/pending, cdtwa:spec:model_agreement). The transistors' group delay varies by 11.0 (ff_cold) to 16.1 ps (ss_hot) about its mean from 1 to 30 GHz; the model places the cause in the collector feed's resonance with the board choke near
-1.8 GHz (doc/datasheet.md, section 6.3). The transistors' output P1dB at 20 GHz is 5.41 dBm at tt and 5.11 dBm at
+four corners (signoff/pending, cdtwa:spec:model_agreement). The transistors' group delay varies by 11.0 (ff_cold) to 16.1 ps (ss_hot) about its mean from 1 to 30 GHz; the model places the cause in the collector feed's resonance with the board choke at
+1.78 GHz, between the group delay's minimum at 1.70 GHz and |S21|'s at 1.84 GHz (tt; doc/datasheet.md, section 6.3). The transistors' output P1dB at 20 GHz is 5.41 dBm at tt and 5.11 dBm at
 ss_hot (`make large-signal`, on the row before the redraw), against the model's 5.72 and 8.65 dBm: the model
 compresses in the cells only. On the redrawn, extracted row the operating point of ff_cold mismatch sample 4 of bench
 sp does not converge (doc/failures.md 11.5), so the mismatch rows there rest on nine samples. What is not met is listed in

@@ -159,9 +159,10 @@ that of a tone held for 20 ns. The sweep stops at 1 dB of compression because fu
 20 ns (at −1 dBm the two windows differed by more than 0.05 dB at both corners).
 
 From 3 to 30 GHz the group delay stays within 12.1 to 14.5 ps at tt and 13.0 to 18.5 ps at ss_hot. The deviation
-over 1-30 GHz is set below 3 GHz, where the delay falls from 22 ps at 1 GHz to about 0 ps near 1.7 GHz and |S21|
-has a shallow minimum (9.76 dB at 1.8 GHz at tt, 0.5 dB below its 1 GHz value). The model locates its cause
-(section 6.3).
+over 1-30 GHz is set below 3 GHz, where the delay falls from 22 ps at 1 GHz to its minimum and |S21| has a shallow
+minimum just above it. On the redrawn row at tt (bench sp of `signoff run signoff/cdtwa.toml`, dut.s2p, 200 points a
+decade) the group delay's minimum is 0.64 ps at 1.70 GHz and |S21|'s is 9.75 dB at 1.84 GHz, 0.5 dB below its 1 GHz
+value. The model locates their cause (section 6.3).
 
 ## 6. Model
 
@@ -223,8 +224,10 @@ model's P1dB figures are therefore the model's, and the transistors' of section 
 ### 6.3 Group delay
 
 The specification's ±6 ps group-delay row, on the model, is missed: 10.1 to 16.4 ps. The model shows where the
-deviation comes from. Its delay dips to about 1 ps near 1.8 GHz, where the on-chip 40 nH feed resonates with the
-board choke's 0.2 pF in series with it to the supply (1.78 GHz). Runs of the model's sp deck at tt with one value
+deviation comes from: the on-chip 40 nH feed resonates with the board choke's 0.2 pF in series with it to the supply
+at 1.78 GHz, and on the redrawn row at tt (bench model, its model.s2p) the model's group delay has its minimum,
+0.44 ps, at 1.70 GHz, below the resonance, and its |S21| its minimum at 1.86 GHz, above it (the transistors: 1.70 and
+1.84 GHz). Runs of the model's sp deck at tt with one value
 changed gave 9.5 ps with the feed's terminal capacitance at 1 fF, 6.7 ps with 200 to 250 Ω across the 40 nH in place
 of 500 Ω, and 4.5 ps with an 80 nH feed. None of these was taken into the circuit in this revision, so the row stays
 unmet and is printed in signoff/pending with these figures.
