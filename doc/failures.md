@@ -528,3 +528,13 @@ extraction at ff_cold too; the centre pin and fingers alone left ss_cold sample 
 layout of 15.3, and `rc-study` stands in signoff/pending with these figures. The remaining emitter-side ohm sits
 mostly where the extraction ties each resistor head's terminal (0.33 ohm to the mesh in cell 2, 2.9 to 5.8 ohm
 branches in cell 3, cells drawn alike).
+
+**15.6 The redrawn row's emitter plate over its collector plate (open).** On the redrawn row bench model stops at
+four corners (signoff/pending, cdtwa:spec:model_agreement). At ss_hot the fit of gm, a zero and two poles misses the
+tap's transconductance by 4.1 %, worst at 30 GHz, the top of its band (1.9 % at 9 GHz). Rerun on the same extracted
+netlist with one group of its capacitors scaled (rf.model with the fit's limit lifted, outside the project): the
+12.9 fF from each e plate (Metal3, 9.96 um tall over the CE) to the mid plate (Metal2) under it at a tenth, 3.3 %;
+every capacitor on mid at a fifth, 3.0 %; every capacitor on e at 0.35, 3.4 %; x's at 0.75, no change. The
+coupling is a collector-emitter capacitance of the CE that the cell's fit does not carry. Not mended: the emitter
+current leaves over the CE toward R_E on the plate that the current figure sizes, so taking it off the mid plate
+means a new cell floor plan (emitter plate below the CE, clear of the x stack) or a model cell that carries C_ce.
