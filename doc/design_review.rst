@@ -217,3 +217,8 @@ the fix or the reason for none, and the test or run that covers it; doc/review.m
      - medium
      - Not mended. No row of the specification bounds supply rejection, so signoff/pending does not list it: the datasheet states the transfer as a limitation (section 9), a filtered collector supply is left to the application, and a figure for it is later work.
      - bench supply; datasheet section 9
+   * - R6.5
+     - A bond wire in series with in and out, like the low-frequency pins', fails the passband, bandwidth, S11, S22 and μ rows.
+     - medium
+     - The datasheet names in and out as connected directly, without bond wire.
+     - datasheet, sections 2 and 3

@@ -38,8 +38,8 @@ corners, schematic).
 
 | pin | DC level | function | board part |
 |---|---|---|---|
-| in | 0.80 to 0.93 V, the cells' base level | RF input, 50 Ω | DC block, 220 pF broadband; never DC-coupled (a 0 V source turns the cells off, one 0.1 V above the pin triples their current) |
-| out | V(c0), 1.7 to 2.5 V | RF output, 50 Ω, at the collector line's DC level | DC block, 10 nF broadband |
+| in | 0.80 to 0.93 V, the cells' base level | RF input, 50 Ω | connected directly, no bond wire; DC block, 220 pF broadband; never DC-coupled (a 0 V source turns the cells off, one 0.1 V above the pin triples their current) |
+| out | V(c0), 1.7 to 2.5 V | RF output, 50 Ω, at the collector line's DC level | connected directly, no bond wire; DC block, 10 nF broadband |
 | term | as in | return of the base line's far termination | 220 pF to gnd (C0G); never to gnd or another net; without it S21 reaches 13 dB at 50 MHz |
 | back | as out | return of the collector line's back termination | 10 nF to gnd |
 | vcol | supply | collector DC feed | 1 µH broadband choke from the supply, at most 0.2 pF across it |
@@ -53,7 +53,9 @@ vcol must come from the same supply as vcc: from a higher rail the CE's Vce exce
 ## 3. Application circuit and operating conditions
 
 Every bench carries these board parts (hw/application.spice). Each part behind a low-frequency pin sits behind
-0.5 nH and 0.1 Ω of bond wire; each capacitor carries its ESR and ESL.
+0.5 nH and 0.1 Ω of bond wire; each capacitor carries its ESR and ESL. in and out carry no bond wire: every figure
+holds with the DC blocks connected to them directly. A bond wire in series with in or out, like the low-frequency
+pins', fails the passband, bandwidth, S11, S22 and μ rows.
 
 | part | value | model |
 |---|---|---|
