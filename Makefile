@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 
 .PHONY: all setup netlists model layout layout-png layout-caps sim test pytest signoff review-run rsil-study q10-study \
-        crossings plots clean mismatch-groups large-signal plots-large-signal rc-study
+        crossings plots clean mismatch-groups large-signal plots-large-signal rc-study feed-study
 
 all: netlists
 
@@ -118,6 +118,20 @@ endef
 # the cells' currents at the five corners); the table goes to build/rc-study.md
 rc-study: netlists layout model
 	$(PYTHON) studies/rc_study.py --corner $(CORNERS) -j 3 --out build/rc-study.md
+
+# The attempts at the base-feed rule (doc/failures.md 16.1): the extracted row edited by
+# studies/feed_rule.py, attempt 0 as drawn; five corners, then the passband's mismatch
+# samples at the outer corners. Each attempt's log goes to build/feed_rule/N.log.
+FEED_ATTEMPTS := 0 1 2 3 4
+feed-study: netlists layout model
+	signoff extract signoff/gain_row.toml gain_row
+	for attempt in $(FEED_ATTEMPTS); do \
+	  $(PYTHON) studies/feed_rule.py $$attempt --out build/feed_rule/$$attempt || exit 1; \
+	  signoff sim studies/feed_rule.toml levels sp feed loop startup function power -D attempt=build/feed_rule/$$attempt \
+	      --corner $(CORNERS) --samples 0 -j 3 | tee build/feed_rule/$$attempt.log; \
+	  signoff sim studies/feed_rule.toml sp -D attempt=build/feed_rule/$$attempt --corner ss_cold,ss_hot,ff_cold,ff_hot \
+	      --samples 10 -j 3 | tee -a build/feed_rule/$$attempt.log; \
+	done
 
 # The 45 ohm terminations in rsil (2 um x 11.6 um) in place of rppd, for DR11
 RPPD_TERM := rppd w=10e-6 l=1.46e-6

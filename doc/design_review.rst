@@ -222,3 +222,8 @@ the fix or the reason for none, and the test or run that covers it; doc/review.m
      - medium
      - The datasheet names in and out as connected directly, without bond wire.
      - datasheet, sections 2 and 3
+   * - R6.9
+     - R3, each base's feed, is 0.77 to 1.12 times Cdiv's reactance at 1 GHz, not far above it.
+     - medium
+     - Not mended: four attempts broke the bias loop, start-up or passband (doc/failures.md 16.1).
+     - row feed_ratio, signoff/pending

@@ -49,6 +49,7 @@ nothing.
 | f_low, 3 dB below the 10 GHz gain (own row) | ≤ 50 MHz | 3.2 MHz | ss_hot | met |
 | least / largest S21, 50 MHz-35 GHz (own rows) | 9 to 12 dB | 9.01 / 11.59 dB | ss_cold / ff_hot | met |
 | flatness, 50 MHz-35 GHz (own row) | ≤ 3 dB | 2.05 dB | ff_hot | met |
+| base feed R3 over 1/(2π·1 GHz·Cdiv) (own row) | ≥ 10 | 0.77 | ff_cold, ff_hot | missed |
 | least S21, 50 MHz-35 GHz, 10 mismatch samples at the four outer corners (own row) | ≥ 9 dB | 8.46 dB | ss_cold, 4 samples | missed |
 | largest S21, 50 MHz-35 GHz, 10 mismatch samples at the four outer corners (own row) | ≤ 12 dB | 12.29 dB | ff_hot (2 samples) and ff_cold (1) | missed |
 | start-up settling, 10 mismatch samples (own row) | ≤ 15 µs | 12.72 µs; sample 8 did not complete | ff_cold | missed |
@@ -94,7 +95,7 @@ signoff/cdtwa.toml and signoff/gain_row.toml):
 | bench/ | ngspice decks: sp, noise, swing, power, function, startup, dcop, supply, dcload, collector, p1db, and the fixtures of the loop and model benches |
 | rf/ | S-parameter, noise-figure, settling, loop-gain and compression measurements, and the model bench's tap characterisation (numpy, scipy, scikit-rf) |
 | signoff/ | the two configurations, the locked limits and the pending list |
-| studies/ | recorded runs outside CI: crossings, device-group mismatch, the drawn-load study, the route study, the transistor power sweep, a compressed tone held for 60 ns |
+| studies/ | recorded runs outside CI: crossings, device-group mismatch, the drawn-load study, the route study, the transistor power sweep, a compressed tone held for 60 ns, the attempts at the base-feed rule |
 | tests/ | known-answer tests; cases/ holds their inputs, faults/ the planted faults |
 | doc/ | design review, datasheet, review table, failure notes, plots |
 
@@ -106,4 +107,5 @@ targets record runs longer than CI needs: `review-run` (operating point and S-pa
 specification's ranges, studies/crossings.toml), `mismatch-groups` (the cell-current spread, one device group's
 mismatch at a time), `layout-caps` (the drawn row's wiring capacitance), `plots` (doc/sparams.png,
 doc/noise.png, doc/group_delay.png and doc/model.png), `large-signal` (output P1dB at 20 GHz and group delay on the transistors,
-tt and ss_hot, about 6.5 minutes a corner) and `plots-large-signal` (that run, then doc/p1db.png).
+tt and ss_hot, about 6.5 minutes a corner), `plots-large-signal` (that run, then doc/p1db.png) and `feed-study` (the
+attempts at the base-feed rule on edited copies of the extracted row, doc/failures.md 16.1).

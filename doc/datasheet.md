@@ -109,6 +109,7 @@ signoff/pending.
 | transient gain, -20 dBm at 10 GHz (dB) | ≥ 9 | 9.73 | 9.34 | 9.96 | 9.70 | 9.96 |
 | start-up settling (µs) | ≤ 15 | 12.42 | 12.61 | 12.65 | 12.60 | 12.12 |
 | least bias loop phase margin (°) | ≥ 45 | 78.7 | 81.2 | 84.9 | 75.2 | 77.1 |
+| base feed R3 over Cdiv's reactance at 1 GHz | ≥ 10 (own) | 0.93 | 1.12 | 1.12 | 0.77 | 0.77 |
 | supply power (mW) | ≤ 80 at tt | 41.8 | | | | |
 
 The group delay here is the transistors' (bench sp); section 6 gives the model's, which the specification's
@@ -279,6 +280,14 @@ so R1 carries no DC and the return of the dividers carries only their own curren
 collector's DC comes from the board through a choke, so no on-chip feed shunts the load below 300 MHz (R4.10): the
 collector line's transimpedance is flat from 50 MHz (bench collector).
 
+R3 is also each base's DC feed, and it misses the specification's rule that the feed far exceed the divider's
+reactance at 1 GHz: R3 over 1/(2π·1 GHz·Cdiv) is 0.77 at ff_cold and ff_hot, 0.93 at tt and 1.12 at ss_cold and
+ss_hot (row feed_ratio, at least 10, bench feed in `signoff run signoff/cdtwa.toml`, extracted), and the row stands unmet in
+signoff/pending. With a feed of ten times the reactance (at least 6.5 kΩ) the base current drops up to 0.21 V at
+ss_hot (β about 210, bench dcop on the schematic), which the mirror's follower cannot add at 2.25 V and which its reference, running at another
+current density, does not replicate at every corner; four recorded attempts (doc/failures.md 16.1) each broke the
+passband, the bias loop or the start-up, so R3 stays the divider's lower arm.
+
 ### 8.3 Changes from the InP HEMT design
 
 cdtwa follows the cascode capacitive-division amplifier of "112-GHz, 157-GHz, and 180-GHz InP HEMT Traveling-Wave
@@ -398,6 +407,8 @@ capacitance-extracted row.
   npn13G2 self-heating limiter on an early Newton iterate (a lone npn13G2 with 100 kΩ to its base prints it too,
   doc/failures.md 7.2); every operating point converges afterwards.
 - The model's group delay misses its ±6 ps stretch row (section 6.3).
+- Each base's feed, R3, is 0.77 to 1.12 times the division capacitor's reactance at 1 GHz, where the specification
+  asks it to far exceed it (section 8.2).
 
 ## 10. Verification status
 
@@ -408,6 +419,7 @@ The table lists what was run and what was not.
 | every locked row of the specification, five corners, gain_row extracted | run by `signoff run signoff/cdtwa.toml`; met, but for the passband under mismatch and the group-delay stretch row |
 | gain_row DRC, LVS, S21 at 1 GHz on the extracted core at the five corners | run by `signoff run signoff/gain_row.toml`; passed |
 | passband, flatness and f_low from 50 MHz (own rows), five corners | run; met |
+| base feed over the divider's reactance at 1 GHz (own row feed_ratio), five corners | run by bench feed; missed, 0.77 to 1.12 against 10 (section 8.2) |
 | passband and start-up over 10 mismatch samples | run at the four outer corners (passband) and ff_cold (start-up); the passband leaves 9 to 12 dB in 6 samples (section 4) |
 | model agreement at 20 GHz, model group delay and P1dB | run by bench model at the five corners (section 6) |
 | planted faults: iref mirror doubled; Ce at a quarter of its size; Cdiv drawn at 22 % of its area | caught by the power row, the row s21_band_min (8.4 dB at ss_cold) and LVS |

@@ -538,3 +538,58 @@ every capacitor on mid at a fifth, 3.0 %; every capacitor on e at 0.35, 3.4 %; x
 coupling is a collector-emitter capacitance of the CE that the cell's fit does not carry. Not mended: the emitter
 current leaves over the CE toward R_E on the plate that the current figure sizes, so taking it off the mid plate
 means a new cell floor plan (emitter plate below the CE, clear of the x stack) or a model cell that carries C_ce.
+
+## 16. Base feed against the division capacitor
+
+**16.1 R3 is the divider's lower arm, not a feed (four attempts, nothing taken).** The specification's block list asks
+each base's rppd feed to far exceed the divider's reactance at 1 GHz; row feed_ratio (bench feed, rf/feed.py) takes
+that as ten times. R3 (rppd 1 um x 1.66 um) was sized for the divider's ratio R3/(R1 + R3), so it is 0.77 to 1.12
+times 1/(2π·1 GHz·Cdiv) (`signoff sim signoff/cdtwa.toml feed --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`). At ff
+Cdiv is 10 % small and R3 9 % low, so the feed must be at least 6.5 kOhm at tt. Such a feed drops Ib·R3 between the
+return and the base: 6 mV at ff_cold (β 2930) to 214 mV at ss_hot (β 214, 6.55 mA), against 0.5 to 15 mV through
+R3 now (bench dcop at the five corners on the schematic, with the cells' and the reference's Ic and Ib printed as well,
+outside the project). Each attempt below split the cell's input into a feed R3 from the bias node and a lower arm R5 (rppd
+1 um x 1.81 um, 537 ohm, so that R3 ∥ R5 is the old 499 ohm at RF) to a return `ret` that keeps the 5 ohm and 40 pF
+and no other DC path. The attempts are edits of the capacitance-extracted row (`signoff extract
+signoff/gain_row.toml gain_row`) made by studies/feed_rule.py and simulated in its place by studies/feed_rule.toml
+(`make feed-study`: benches levels, sp, feed, loop, startup, function and power at the five corners, then sp over
+ten mismatch samples at the four outer corners; attempt 0 is the row as drawn). The layout was not redrawn, so a
+drawn feed would add its wiring at x. Figures are against attempt 0.
+- Attempt 1, the reference's feed lengthened to carry the new drop: R3 1 um x 26 um (6.8 kOhm), the mirror's fourth
+  feed resistor (ioff to the reference's base) 52 um in place of 8 um. The cells' emitter voltage (their current
+  through R_E) moved +3.3, +0.1, −11.2, +4.6 and +7.9 % (tt, ss_cold, ss_hot, ff_cold, ff_hot); at 40 um and 60 um
+  the hot corners moved in opposite senses as well (ss_hot −4.5 % with ff_hot +14 % at 60 um). The reference's base
+  current cannot stand in for the cells': their ratio is 2.4 at ff_cold and 4.7 at ss_hot, because the reference
+  runs at 3.1 to 5.3 times less current than a cell and at another density. The least passband gain at ss_cold
+  fell to 8.93 dB (9.01 as drawn), 0.08 dB of it at 20 GHz with the current unchanged: the 26 um feed's own
+  capacitance at x. Fails s21_band_min; the ptat loop's fixture also found no operating point at ff_hot.
+- Attempt 2, the mirror holding the bases themselves: the reference's feed chain fed from `ret`, whose DC is the
+  mean of the four bases, and its fourth resistor 1 um, so the feed's drop leaves the cells' bias. The sp rows held
+  at the five corners (passband 9.07 to 11.61 dB). But the mirror loop's phase margin fell to 14 to 20° at four
+  corners (the return's 40 pF behind R3/4 puts a pole near 2 MHz inside it), and at ss_hot the mirror left
+  regulation: vb had to reach 1.24 V, the follower's gate stood at 2.24 V against the 2.25 V supply, and the cells
+  ran 22 % more current. Fails bias_loop_pm.
+- Attempt 3, attempt 2 with xrs removed and the mirror's integrator at four times its size (40 pF): the margin rose
+  to 46 to 56° (row 45°), the sp rows held (9.07 to 11.61 dB) and feed_ratio was 10.2, but at ss_hot the
+  follower's gate stayed at 2.20 V, the mirror's loop gain at 36 dB against 55 to 66 dB elsewhere, and the cells at
+  +26 %: the base current no longer set back the cells' bias at low β, as R3's drop had.
+- Attempt 4, attempt 3 with that term rebuilt in the mirror: the feed chain's three upper resistors 5 um, the fourth
+  1 um, ioff 1.25 times (ptat_bias M14 3.0 um wide, its return 4 x 360 um), and the feed 0.5 um x 13.2 um
+  (6.8 kOhm, a quarter of attempt 1's area). The cells moved +1.2, +2.1, +5.0, +4.2 and −0.1 %, the follower's
+  gate at ss_hot 2.08 V; feed_ratio 10.38 (ff_cold) to 15.8; the passband 9.05 (ss_cold) to 11.55 dB (ff_hot).
+  The mirror loop's margin was 50 to 58° at four corners, its fixture found no operating point at ff_hot, and in
+  the transient benches the bias did not come up as in the operating point: start-up took 16.8 us at ss_cold and
+  21.5 us at ss_hot (row 15 us), the transient gain at tt was 6.64 dB with vb ending at 0.80 V against 0.91 V
+  (row 9 dB), and the power bench's bias ended at 0.97 V at ss_cold (0.95 V at its operating point) with
+  93.6 mW drawn.
+  Under mismatch (bench sp, ten samples at the four outer corners) the least passband gain was 8.64 dB at
+  ss_cold (4 of 10 below 9 dB, sample 9 without an operating point) and the largest 12.15 dB at ff_hot and
+  12.11 dB at ff_cold (8.46, 12.29 and 12.24 as drawn). The fixed seeds draw per instance in netlist order, so an
+  edited netlist draws other samples: the same circuit with other instance names gave 8.80, 12.49 and 12.36 dB.
+  Either way the start-up and transient-gain rows fail, so nothing was taken.
+Cause: a feed of ten times the reactance moves 0.2 V of base-current drop into the bias at the slow hot corner,
+where the mirror's follower has no room for it at 2.25 V, and no passive replica in the mirror tracks a base
+current that spans 0.9 to 31 uA over the corners; with the bases inside the mirror's loop instead, the loop
+and the start-up have to be designed again. Not mended: R3 stays as drawn and feed_ratio stands in signoff/pending
+at 0.77. A mend needs a mirror that holds the bases, with output headroom for the feed's drop at ss_hot, a loop
+that keeps its margin with the return's pole inside it, and a start-up that brings it to its operating point.
