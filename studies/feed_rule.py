@@ -79,6 +79,7 @@ def edit_row(lines, attempt):
             out.append(f"{words[0]} {tap} ret gnd rppd l={attempt['arm']}u w=1u")
             out.append(f"{words[0]}f {tap} bias gnd rppd l={l}u w={w}u")
         elif index == xrs:
+            # no_xrs: xrs shorted by a 40 um wide, 0.5 um long rppd (about 3 ohm), keeping the nets
             out.append(re.sub(r"l=2.04u w=2u", "l=0.5u w=40u", line) if attempt.get("no_xrs") else line)
         elif words and "bias" in words[1:3]:
             out.append(rename(line, "bias", "ret"))

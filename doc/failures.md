@@ -569,7 +569,7 @@ drawn feed would add its wiring at x. Figures are against attempt 0.
   corners (the return's 40 pF behind R3/4 puts a pole near 2 MHz inside it), and at ss_hot the mirror left
   regulation: vb had to reach 1.24 V, the follower's gate stood at 2.24 V against the 2.25 V supply, and the cells
   ran 22 % more current. Fails bias_loop_pm.
-- Attempt 3, attempt 2 with xrs removed and the mirror's integrator at four times its size (40 pF): the margin rose
+- Attempt 3, attempt 2 with xrs shorted (an rppd 40 um wide, 0.5 um long, about 3 ohm) and the mirror's integrator at four times its size (40 pF): the margin rose
   to 46 to 56° (row 45°), the sp rows held (9.07 to 11.61 dB) and feed_ratio was 10.2, but at ss_hot the
   follower's gate stayed at 2.20 V, the mirror's loop gain at 36 dB against 55 to 66 dB elsewhere, and the cells at
   +26 %: the base current no longer set back the cells' bias at low β, as R3's drop had.
@@ -577,11 +577,13 @@ drawn feed would add its wiring at x. Figures are against attempt 0.
   1 um, ioff 1.25 times (ptat_bias M14 3.0 um wide, its return 4 x 360 um), and the feed 0.5 um x 13.2 um
   (6.8 kOhm, a quarter of attempt 1's area). The cells moved +1.2, +2.1, +5.0, +4.2 and −0.1 %, the follower's
   gate at ss_hot 2.08 V; feed_ratio 10.38 (ff_cold) to 15.8; the passband 9.05 (ss_cold) to 11.55 dB (ff_hot).
-  The mirror loop's margin was 50 to 58° at four corners, its fixture found no operating point at ff_hot, and in
-  the transient benches the bias did not come up as in the operating point: start-up took 16.8 us at ss_cold and
-  21.5 us at ss_hot (row 15 us), the transient gain at tt was 6.64 dB with vb ending at 0.80 V against 0.91 V
-  (row 9 dB), and the power bench's bias ended at 0.97 V at ss_cold (0.95 V at its operating point) with
-  93.6 mW drawn.
+  The mirror loop's margin was 50 to 58° at four corners and its fixture found no operating point at ff_hot.
+  In start-up the bias overshoots and then hangs: at ss_hot the cells sat 24 % high (e1 72 mV against 58 mV)
+  from 10 to 18 us with vb at 1.23 V and the follower at its rail, and settled at 21.5 us; at tt vb overshot to
+  1.45 V at 10 us, the cells to 4.7 times their current (supply 67.7 mA), before settling at 13.6 us
+  (bench startup, startup.txt read at both corners). Start-up took 16.8 us at ss_cold and 21.5 us at ss_hot (row
+  15 us); the transient gain at tt was 6.64 dB (row 9 dB), its tone in the dip after the overshoot (vb 0.80 V
+  against 0.91 V); the power bench drew 93.6 mW at ss_cold.
   Under mismatch (bench sp, ten samples at the four outer corners) the least passband gain was 8.64 dB at
   ss_cold (4 of 10 below 9 dB, sample 9 without an operating point) and the largest 12.15 dB at ff_hot and
   12.11 dB at ff_cold (8.46, 12.29 and 12.24 as drawn). The fixed seeds draw per instance in netlist order, so an
