@@ -140,6 +140,7 @@ set mn_f     0.6                ;# Mn.f space beside a line wider than 10 um
 set tm1_b    1.64               ;# TM1.b TopMetal1 space
 set tm1_a    1.64               ;# TM1.a TopMetal1 width
 set tm2_a    2.0                ;# TM2.a TopMetal2 width
+set tm2_br   5.0                ;# TM2.bR space beside a line wider than 5 um over a run of more than 50 um
 set tv1_d    0.42               ;# TV1.d TopMetal1 enclosure of TopVia1
 # Via rectangles: Magic cuts a via rectangle into the kit's cuts on GDS output
 # (ihp-sg13g2-cifout.tech, squares-grid): Via1-Via4 0.19 cuts 0.005 inside, 0.22
@@ -181,9 +182,11 @@ set y_iref     61.5
 set bus_w      1.6
 set tm1_w      1.7              ;# b and c taps: TopMetal1 1.7 um (TM1.a 1.64)
 # TopMetal2 mesh: band A over the CEs and CBs (clear of Cdiv and the c stack), band B
-# over Ce, Ccb and the buses; straps over every post; each under 30 um wide.
+# over Ce, Ccb and the buses; straps over every post; each under 30 um wide. Both
+# bands are wider than 5 um and run 84 um between the dummy columns' posts, so band B
+# starts TM2.bR above band A.
 set mesh_a     [list [expr {$y_ce - 4.2}] [expr {$y_ce + 10.4}]]
-set mesh_b     {37.0 62.5}
+set mesh_b     [list [expr {[lindex $mesh_a 1] + $tm2_br}] 62.5]
 set strap_w    6.0
 set x_left     -104.0           ;# left gnd pin (TopMetal2)
 set x_right    504.0            ;# right gnd pin
@@ -715,8 +718,8 @@ for {set g 0} {$g <= 4} {incr g} {
 # TopMetal2 ground mesh and the gnd pins at both ends
 # ------------------------------------------------------------------------------
 # Band A (14.6 um, 10.2 um at each cell's column) runs the row's length; band B
-# (25.5 um) lies between the c taps and meets band A through the posts' straps:
-# about 0.011 x (17 / 10 + 83 / 40) = 40 mohm a cell pitch. Neither band
+# (25.0 um, TM2.bR above band A) lies between the c taps and meets band A through the
+# posts' straps: about 0.011 x (17 / 10 + 83 / 39.6) = 40 mohm a cell pitch. Neither band
 # lies over a b tap, Cdiv or a c tap (a bridge of 6.5 um over each c tap lowered
 # this to 30 mohm but cost 0.02 dB of the least passband gain at ss_cold).
 foreach band [list $mesh_a $mesh_b] {

@@ -143,27 +143,46 @@ def read_pitch(tcl):
     return float(found[0])
 
 
-def array_spaces():
-    """Array space (um) of each via layer, from the kit's DRC values, by rule name."""
+def kit_rules(names):
+    """Values (um) of the named rules in the kit's DRC values."""
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise Unreadable("PDK_ROOT is not set: the via array space rules come from the kit")
+        raise Unreadable("PDK_ROOT is not set: the rules' values come from the kit")
     rules_file = Path(root) / RULES_FILE
     if not rules_file.is_file():
         raise Unreadable(f"no kit DRC values at {rules_file}")
     rules = json.loads(rules_file.read_text()).get("drc_rules", {})
-    spaces = {}
-    for via, rule in SPACE_RULES.items():
-        if rule not in rules:
-            raise Unreadable(f"rule {rule} is not in {rules_file}")
-        spaces[via] = {"rule": rule.replace("_", "."), "space": float(rules[rule]),
-                       "join": round(float(rules[rule]) + JOIN_MARGIN, 4)}
-    return spaces
+    missing = [name for name in names if name not in rules]
+    if missing:
+        raise Unreadable(f"rule {', '.join(missing)} is not in {rules_file}")
+    return {name: float(rules[name]) for name in names}
+
+
+def array_spaces():
+    """Array space (um) of each via layer, from the kit's DRC values, by rule name."""
+    values = kit_rules(SPACE_RULES.values())
+    return {via: {"rule": rule.replace("_", "."), "space": values[rule], "join": round(values[rule] + JOIN_MARGIN, 4)}
+            for via, rule in SPACE_RULES.items()}
 
 
 # ------------------------------------------------------------------------------
 # The top cell's own wiring
 # ------------------------------------------------------------------------------
+
+def read_top(gds):
+    """The layout of GDS and its cell TOP."""
+    import pya
+    if not Path(gds).is_file():
+        raise Unreadable(f"no GDS {gds}")
+    layout = pya.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise Unreadable(f"{gds} does not read: {error}")
+    if not layout.has_cell(TOP):
+        raise Unreadable(f"{gds} has no cell {TOP}")
+    return layout, layout.cell(TOP)
+
 
 class Wiring:
     """The top cell's own wiring, its nets extracted by klayout, and the top cell's metal labels."""
@@ -171,16 +190,7 @@ class Wiring:
     def __init__(self, gds):
         import pya
         self.pya = pya
-        if not Path(gds).is_file():
-            raise Unreadable(f"no GDS {gds}")
-        layout = pya.Layout()
-        try:
-            layout.read(str(gds))
-        except RuntimeError as error:
-            raise Unreadable(f"{gds} does not read: {error}")
-        if not layout.has_cell(TOP):
-            raise Unreadable(f"{gds} has no cell {TOP}")
-        top = layout.cell(TOP)
+        layout, top = read_top(gds)
         self.dbu = layout.dbu
         # depth 0: the top cell's shapes only, never those of the device cells it places
         shapes = pya.RecursiveShapeIterator(layout, top, [])

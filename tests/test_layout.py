@@ -264,3 +264,85 @@ def test_drawn_row_paths_carry_their_current():
     for path, entry in table.items():
         cells = [1, 2, 3, 4] if entry["scope"] == "cell" else [None]
         assert {(path, cell) for cell in cells} <= checked, path
+
+
+# ------------------------------------------------------------------------------
+# TopMetal2 space beside wide lines (SG13G2 Layout Rules TM2.bR), layout/mesh_space.py
+# ------------------------------------------------------------------------------
+# The rule: 5.0 um where at least one line is wider than 5.0 um over a run of more than
+# 50 um, not inside IND. Known answers on two lines along x, then the row's mesh.
+
+MESH_SPACE = ROOT / "layout" / "mesh_space.py"
+TOPMETAL2, IND = 134, 27
+
+
+def mesh_space(gds, env=None):
+    return subprocess.run([PYTHON_KL, str(MESH_SPACE), str(gds)], cwd=ROOT, capture_output=True, text=True,
+                          env=env)
+
+
+def two_lines(gap, run=100.0, widths=(14.6, 25.5), joined=False, ind=False):
+    """Line 1 (widths[0] tall) from y = 0, line 2 (widths[1]) gap above it, both from x = 0 to run;
+    joined: 6 um TopMetal2 straps over both ends make one polygon with a notch between them;
+    ind: an IND box over the gap."""
+    low, high = widths
+    boxes = [[TOPMETAL2, 0, 0.0, 0.0, run, low], [TOPMETAL2, 0, 0.0, low + gap, run, low + gap + high]]
+    if joined:
+        boxes += [[TOPMETAL2, 0, x, 0.0, x + 6.0, low + gap + high] for x in (0.0, run - 6.0)]
+    if ind:
+        boxes.append([IND, 0, -1.0, low - 1.0, run + 1.0, low + gap + 1.0])
+    return {"top": "gain_row", "boxes": boxes}
+
+
+def drawn(folder, spec):
+    (folder / "lines.json").write_text(json.dumps(spec))
+    process = paths("draw", folder / "lines.json", folder / "lines.gds")
+    assert process.returncode == 0, process.stderr
+    return folder / "lines.gds"
+
+
+@pytest.mark.parametrize("spec, place", [
+    (two_lines(4.5), (50.0, 16.85, 4.5, 100.0)),
+    (two_lines(4.5, widths=(25.5, 4.0)), (50.0, 27.75, 4.5, 100.0)),
+    (two_lines(4.5, run=96.0, joined=True), (48.0, 16.85, 4.5, 84.0))])   # the notch of the row's mesh
+def test_space_under_the_rule_is_found(tmp_path, spec, place):
+    process = mesh_space(drawn(tmp_path, spec))
+    assert process.returncode == 1, process.stderr
+    result = report(process)
+    assert (result["space"], result["width"], result["run"]) == (5.0, 5.0, 50.0)
+    [found] = result["found"]
+    assert (found["x"], found["y"], found["space"], found["run"]) == pytest.approx(place, abs=1e-3)
+    assert "TM2.bR: 4.5 um over" in process.stderr
+
+
+@pytest.mark.parametrize("spec", [
+    two_lines(5.0),                           # at the rule
+    two_lines(4.5, run=40.0),                 # run under 50 um
+    two_lines(4.5, widths=(4.0, 4.0)),        # neither line wider than 5 um
+    two_lines(4.5, ind=True)])                # inside IND
+def test_space_the_rule_allows_passes(tmp_path, spec):
+    process = mesh_space(drawn(tmp_path, spec))
+    assert process.returncode == 0, process.stderr
+    result = report(process)
+    assert result["passed"] and result["found"] == []
+
+
+def test_mesh_space_cannot_read_fails(tmp_path):
+    process = mesh_space(tmp_path / "none.gds")
+    assert process.returncode == 2 and "no GDS" in process.stderr
+    assert report(process)["passed"] is False
+    process = mesh_space(drawn(tmp_path, {"top": "gain_row", "boxes": [[METAL2, 0, 0.0, 0.0, 100.0, 10.0]]}))
+    assert process.returncode == 2 and "no TopMetal2" in process.stderr
+    process = mesh_space(drawn(tmp_path, {"top": "other", "boxes": [[TOPMETAL2, 0, 0.0, 0.0, 100.0, 10.0]]}))
+    assert process.returncode == 2 and "no cell gain_row" in process.stderr
+    env = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    process = mesh_space(drawn(tmp_path, two_lines(5.0)), env=env)
+    assert process.returncode == 2 and "PDK_ROOT is not set" in process.stderr
+
+
+def test_drawn_row_topmetal2_keeps_its_space():
+    assert GDS.is_file(), f"{GDS} is missing: `make layout` draws it"
+    assert GDS.stat().st_mtime >= TCL.stat().st_mtime, f"{GDS} is older than {TCL}: `make layout` redraws it"
+    process = mesh_space(GDS)
+    result = report(process)
+    assert process.returncode == 0 and result["passed"], process.stderr

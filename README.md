@@ -90,7 +90,7 @@ signoff/cdtwa.toml and signoff/gain_row.toml):
 | folder | contents |
 |---|---|
 | hw/ | leaves in xschem (gain_cell, bias_mirror, base_line, collector_line, ptat_bias, cascode_bias), gain_row and the top cdtwa in SPICE, the spiral model, the board parts (application.spice) |
-| layout/ | the Magic script of gain_row and its PCell, EXTBlock, picture and capacitance scripts |
+| layout/ | the Magic script of gain_row and its PCell, EXTBlock, picture and capacitance scripts; the checks of its current-sized paths and of its TopMetal2 space (TM2.bR) |
 | model/ | cdtwa.va, the OpenVAF model of N line sections with per-tap cells |
 | bench/ | ngspice decks: sp, noise, swing, power, function, startup, dcop, supply, dcload, collector, p1db, and the fixtures of the loop and model benches |
 | rf/ | S-parameter, noise-figure, settling, loop-gain and compression measurements, and the model bench's tap characterisation (numpy, scipy, scikit-rf) |

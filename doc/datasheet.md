@@ -364,7 +364,12 @@ the right gnd pin; the bias mirror. Each dummy cell repeats a cell's CE (Nx = 8)
 terminal on gnd, so that every cell has the same neighbours; the reference HBT (Nx = 1) stands at the row's centre,
 between cells 2 and 3, with a dummy Nx = 1 unit in every other gap at the same place. Substrate-tap posts stand
 45 µm either side of each tap and carry the MIMs' ground plates up to the ground mesh; R1 and R3 have dummy resistors
-on both sides. Port labels stand only on the pins' metal; gnd has a TopMetal2 pin at each end of the row.
+on both sides. Port labels stand only on the pins' metal; gnd has a TopMetal2 pin at each end of the row. The
+ground mesh's two TopMetal2 bands (14.6 µm and 25.0 µm) stand 5.0 µm apart, the space that the SG13G2 Layout
+Rules' recommended rule TM2.bR asks beside a line wider than 5 µm over a run of more than 50 µm (the bands run 84 µm
+between the dummy columns' posts). The kit's KLayout deck, which signoff's drc runs, reported nothing for that rule
+on a test layout of two such lines 4.5 µm apart, so layout/mesh_space.py measures it in the row's GDS and
+tests/test_layout.py runs it (no space under the rule found in build/gain_row.gds, `make layout`).
 
 Wiring is sized for the DC current at ss_hot (each CE 6.55 mA, the row 27.8 mA) with the limits of the SG13G2
 Process Specification, section 2.15 (11 years at 105 °C) divided by 3, because the largest current flows at 125 °C

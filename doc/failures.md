@@ -595,3 +595,17 @@ current that spans 0.9 to 31 uA over the corners; with the bases inside the mirr
 and the start-up have to be designed again. Not mended: R3 stays as drawn and feed_ratio stands in signoff/pending
 at 0.77. A mend needs a mirror that holds the bases, with output headroom for the feed's drop at ss_hot, a loop
 that keeps its margin with the return's pole inside it, and a start-up that brings it to its operating point.
+
+## 17. Layout rules that the sign-off's DRC does not show
+
+**17.1 The ground mesh's bands stood 4.5 um apart (TM2.bR).** Band A's top (y_ce + 10.4 = 32.5 um) and band B's
+bottom (37.0 um) left 4.5 um of space between two TopMetal2 lines 14.6 um and 25.5 um wide. At the four cells the
+windows over the c taps cut that run into pieces of 34 to 36 um, but over each dummy column it ran 84 um between the
+posts' straps, at (−50, 34.75) and (450, 34.75): the SG13G2 Layout Rules' recommended TM2.bR asks 5.0 um beside a line
+wider than 5 um over a run of more than 50 um. signoff's drc passed the row: the kit's KLayout deck writes TM2.bR as a
+separation between TopMetal2 and its own wide part, which reported nothing on a test layout of two such lines 4.5 um
+apart over 100 um (run_drc.py --table=topmetal2). Fix: band B starts TM2.bR above band A (25.0 um wide), set from
+the rule's name in layout/gain_row.tcl; layout/mesh_space.py measures the rule in the GDS and tests/test_layout.py
+runs it on known-answer lines and on the row. The extracted row's e fell by 0.08 fF and c by 0.01 fF (`signoff
+extract signoff/gain_row.toml gain_row`, layout/netcap.py); the least passband at ss_cold stays 9.01 dB (`signoff sim
+signoff/cdtwa.toml sp --corner ss_cold`).
