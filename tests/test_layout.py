@@ -253,9 +253,15 @@ def test_stated_figures_carry_their_current():
 # The drawn row
 # ------------------------------------------------------------------------------
 
-def test_drawn_row_paths_carry_their_current():
+def drawn_row():
+    """build/gain_row.gds, drawn from the current layout/gain_row.tcl."""
     assert GDS.is_file(), f"{GDS} is missing: `make layout` draws it"
     assert GDS.stat().st_mtime >= TCL.stat().st_mtime, f"{GDS} is older than {TCL}: `make layout` redraws it"
+    return GDS
+
+
+def test_drawn_row_paths_carry_their_current():
+    drawn_row()
     process = paths("check", GDS, TCL)
     result = report(process)
     assert process.returncode == 0 and result["passed"], process.stderr
@@ -295,10 +301,7 @@ def two_lines(gap, run=100.0, widths=(14.6, 25.5), joined=False, ind=False):
 
 
 def drawn(folder, spec):
-    (folder / "lines.json").write_text(json.dumps(spec))
-    process = paths("draw", folder / "lines.json", folder / "lines.gds")
-    assert process.returncode == 0, process.stderr
-    return folder / "lines.gds"
+    return draw(folder, spec, None, name="lines")[0]
 
 
 @pytest.mark.parametrize("spec, place", [
@@ -341,8 +344,6 @@ def test_mesh_space_cannot_read_fails(tmp_path):
 
 
 def test_drawn_row_topmetal2_keeps_its_space():
-    assert GDS.is_file(), f"{GDS} is missing: `make layout` draws it"
-    assert GDS.stat().st_mtime >= TCL.stat().st_mtime, f"{GDS} is older than {TCL}: `make layout` redraws it"
-    process = mesh_space(GDS)
+    process = mesh_space(drawn_row())
     result = report(process)
     assert process.returncode == 0 and result["passed"], process.stderr
